@@ -1,0 +1,331 @@
+import math
+import os
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bocage_gmid import kit, lut, ngspice, table
+from bocage_gmid.lut import LutError
+
+ROOT = Path(__file__).resolve().parents[1]
+SMALL = ROOT / "tests" / "cases" / "lut_small.toml"
+PROJECT = ROOT / "design" / "luts.toml"
+LUTS = ROOT / "build" / "luts"
+BOLTZMANN_J_PER_K = 1.380649e-23
+CHARGE_C = 1.602176634e-19
+
+
+def small_text():
+    return SMALL.read_text()
+
+
+def write_config(tmp_path, text):
+    path = tmp_path / "luts.toml"
+    path.write_text(text)
+    return path
+
+
+# CONFIGURATION
+
+def test_project_configuration_reads():
+    config = lut.load_config(PROJECT)
+    assert config["axes"]["vgs_v"].size == 73 and config["axes"]["vds_v"].size == 73
+    assert config["axes"]["vsb_v"].tolist() == [0.0, 0.4, 0.8, 1.2]
+    assert config["axes"]["l_um"].size == 12
+    names = [corner["name"] for corner in config["corner"]]
+    assert names == ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(LutError, match="not found"):
+        lut.load_config(tmp_path / "none.toml")
+
+
+def test_garbled_configuration_fails(tmp_path):
+    with pytest.raises(LutError, match="not valid TOML"):
+        lut.load_config(write_config(tmp_path, "kit = [\n"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('width_um = 5.0\n', '', "no 'width_um'"),
+    ('vsb_v = [0.0, 0.6]', 'vsb_v = [0.0, 0.6, 1.0]', "evenly spaced"),
+    ('vgs_v = {start = 0.0, stop = 1.8, step = 0.1}', 'vgs_v = {start = 0.0, stop = 1.8, step = 0.7}',
+     "whole number of steps"),
+    ('vgs_v = {start = 0.0,', 'vgs_v = {start = 0.1,', "must start at 0 V"),
+    ('l_um = [0.5, 2.0]', 'l_um = [2.0, 0.5]', "strictly increasing"),
+    ('[noise]\nvsb_v = [0.0]', '[noise]\nvsb_v = [0.0, 0.6]', "VSB = 0 only"),
+    ('thermal_hz = 1e7', 'thermal_hz = 2e7', "whole number of decades"),
+    ('flicker_fit_hz = 1e3', 'flicker_fit_hz = 1e8', "whole number of decades"),
+    ('process = "ss"', 'process = "xx"', "unknown process"),
+    ('name = "ss_cold"', 'name = "tt"', "names a corner twice"),
+    ('devices = ["nfet_01v8", "pfet_01v8"]', 'devices = ["nfet_01v8", "nfet_9v9"]', "unknown table device"),
+])
+def test_bad_configuration_fails(tmp_path, old, new, message):
+    text = small_text()
+    assert old in text
+    with pytest.raises(LutError, match=message):
+        lut.load_config(write_config(tmp_path, text.replace(old, new)))
+
+
+def test_unknown_corner_is_named():
+    config = lut.load_config(SMALL)
+    with pytest.raises(LutError, match="no corner named 'ff_hot'"):
+        lut.corner_of(config, "ff_hot")
+
+
+def test_made_up_kit_fails_before_any_run(tmp_path):
+    config = lut.load_config(write_config(tmp_path, small_text().replace('kit = "sky130A"', 'kit = "nokit"')))
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        lut.sweep_all(config, tmp_path / "out", tmp_path / "work")
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_model_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    config = lut.load_config(SMALL)
+    with pytest.raises(kit.KitError, match="model file of kit 'sky130A' not found"):
+        lut.sweep_all(config, tmp_path / "out", tmp_path / "work")
+
+
+# DECK
+
+def test_deck_reads_the_models_once_and_steps_every_length():
+    config = lut.load_config(SMALL)
+    text = lut.deck(config, "pfet_01v8", lut.corner_of(config, "ss_cold"), "/models/sky130.lib.spice")
+    lines = text.splitlines()
+    assert sum(line.startswith(".lib") for line in lines) == 1
+    assert ".lib /models/sky130.lib.spice ss" in lines
+    assert ".temp -40" in lines
+    assert [line for line in lines if line.startswith("alterparam")] == ["alterparam length=0.5",
+                                                                        "alterparam length=2.0"]
+    assert sum(line == "reset" for line in lines) == 2
+    assert sum(line.startswith("noise ") for line in lines) == 2 * 7
+    # a pfet is swept with negative drain and gate voltages and a positive body voltage
+    assert "dc vd 0 -1.8 -0.3 vb 0 0.6 0.6" in lines
+    assert "vg18 g18 0 -1.8" in lines
+    assert sum(line.startswith("xm") for line in lines) == 19
+
+
+def test_nfet_deck_steps_the_body_below_the_source():
+    config = lut.load_config(SMALL)
+    text = lut.deck(config, "nfet_01v8", lut.corner_of(config, "tt"), "/models/sky130.lib.spice")
+    assert "dc vd 0 1.8 0.3 vb 0 -0.6 -0.6" in text.splitlines()
+
+
+# SWEEP
+
+@pytest.fixture(scope="module")
+def small_tables(tmp_path_factory):
+    out = tmp_path_factory.mktemp("luts")
+    work = tmp_path_factory.mktemp("work")
+    config = lut.load_config(SMALL)
+    paths = lut.sweep_all(config, out, work, jobs=2, corners=["tt"], progress=lambda line: None)
+    return config, out, work, paths
+
+
+@pytest.mark.ngspice
+def test_small_sweep_writes_both_devices(small_tables):
+    config, out, _, paths = small_tables
+    assert sorted(path.name for path in paths) == ["nfet_01v8_tt.npz", "pfet_01v8_tt.npz"]
+    for device in config["devices"]:
+        data = table.load_corner(out, device, "tt")
+        assert data.shape == (2, 19, 7, 2)
+        assert data.noise["gamma"].shape == (2, 19, 7, 1)
+        assert data.meta["kit"] == "sky130A" and data.meta["temp_c"] == 27
+        assert data.meta["model_file"].endswith("libs.tech/combined/sky130.lib.spice")
+        # magnitudes for both polarities: current and threshold positive, more current at more VGS
+        assert np.all(data.data["id_w"][:, -1, -1, 0] > data.data["id_w"][:, 9, -1, 0])
+        assert np.all(data.data["vth_v"] > 0.2)
+        # body bias raises the threshold
+        assert np.all(data.data["vth_v"][:, :, 3, 1] > data.data["vth_v"][:, :, 3, 0])
+        assert np.all(np.isnan(data.data["gm_id"][:, :, 0, :]))
+    assert not list(out.glob("*.tmp")) and not list(out.glob(".*.tmp"))
+
+
+@pytest.mark.ngspice
+def test_missing_raw_file_fails(small_tables, tmp_path):
+    config, _, _, _ = small_tables
+    corner = lut.corner_of(config, "tt")
+    folder = tmp_path / "run"
+    lut.run_ngspice(lut.deck(config, "nfet_01v8", corner, kit.model_file("sky130A")), folder, "nfet tt")
+    (folder / "noise_1_3.raw").unlink()
+    with pytest.raises(LutError, match="noise_1_3.raw"):
+        lut.assemble(config, "nfet_01v8", corner, folder)
+
+
+@pytest.mark.ngspice
+def test_garbled_raw_file_fails(small_tables, tmp_path):
+    config, _, _, _ = small_tables
+    corner = lut.corner_of(config, "tt")
+    folder = tmp_path / "run"
+    lut.run_ngspice(lut.deck(config, "nfet_01v8", corner, kit.model_file("sky130A")), folder, "nfet tt")
+    path = folder / "dc_0.raw"
+    path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    with pytest.raises(LutError, match="dc_0.raw"):
+        lut.assemble(config, "nfet_01v8", corner, folder)
+
+
+@pytest.mark.ngspice
+def test_simulation_error_leaves_no_table(tmp_path):
+    # 0.05 um is below every bin of the kit's models
+    config = lut.load_config(write_config(tmp_path, small_text().replace("l_um = [0.5, 2.0]", "l_um = [0.05, 0.5]")))
+    with pytest.raises(LutError):
+        lut.sweep(config, "nfet_01v8", "tt", tmp_path / "out", tmp_path / "work")
+    assert not (tmp_path / "out").exists() or not list((tmp_path / "out").iterdir())
+
+
+@pytest.mark.ngspice
+def test_interrupted_sweep_leaves_no_table(tmp_path):
+    out = tmp_path / "out"
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    process = subprocess.Popen([sys.executable, "-m", "bocage_gmid", "lut", "--config", str(SMALL), "--out", str(out),
+                                "--work", str(tmp_path / "work"), "--jobs", "1", "--corner", "tt",
+                                "--device", "nfet_01v8"], stdout=subprocess.PIPE, text=True, env=env, cwd=ROOT)
+    for line in process.stdout:
+        if "1 of 2 lengths" in line:
+            process.send_signal(signal.SIGINT)
+            break
+    process.communicate()
+    assert process.returncode != 0
+    assert not out.exists() or not list(out.iterdir())
+
+
+def test_interrupted_write_leaves_no_table(tmp_path, monkeypatch):
+    axes = {"l_um": [0.5, 1.0], "vgs_v": [0.0, 0.9, 1.8], "vds_v": [0.0, 0.9, 1.8], "vsb_v": [0.0]}
+    shape = (2, 3, 3, 1)
+    data = {name: np.ones(shape) for name in table.QUANTITIES}
+    noise = {name: np.ones(shape) for name in table.NOISE_QUANTITIES}
+    meta = {"device": "nfet_01v8", "model": "sky130_fd_pr__nfet_01v8", "corner": "tt", "process": "tt",
+            "temp_c": 27, "kit": "sky130A", "model_file": "sky130.lib.spice", "width_um": 5.0, "diffusion": {},
+            "thermal_hz": 1e7, "flicker_hz": 1.0, "flicker_fit_hz": 1e3, "created_by": "test"}
+
+    def stop(*args, **kwargs):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(np, "savez_compressed", stop)
+    with pytest.raises(KeyboardInterrupt):
+        table.write_table(tmp_path / "nfet_01v8_tt.npz", axes, data, noise, [0.0], meta)
+    assert list(tmp_path.iterdir()) == []
+
+
+# AGAINST A SECOND SIMULATION
+
+def direct_point(device, length_um, vgs, vds, process="tt", temp_c=27, folder=None):
+    """One device at one bias: .op for ID and gm, .ac for gm and Cgg from the terminal currents, .noise of the
+    drain current at 1 GHz, where the flicker part has fallen well below the thermal part."""
+    config = lut.load_config(PROJECT)
+    junction = lut.diffusion(config)
+    sign = lut.polarity(device)
+    model = kit.full_name(device)
+    deck = "\n".join([
+        f"direct operating point of {device}",
+        kit.lib_line("sky130A", process),
+        f".temp {temp_c}",
+        "* DEVICE UNDER TEST",
+        f"xm d g 0 0 {model} w={config['width_um']} l={length_um} nf=1 ad={junction['ad_um2']} "
+        f"as={junction['as_um2']} pd={junction['pd_um']} ps={junction['ps_um']}",
+        "* SOURCES",
+        f"vg g 0 {sign * vgs} ac 1",
+        f"vd d 0 {sign * vds}",
+        "hout out 0 vd 1",
+        "* ANALYSIS",
+        ".control",
+        "op",
+        f"let id_a = abs(@m.xm.m{model}[id])",
+        f"let gm_op = @m.xm.m{model}[gm]",
+        "echo \"id_a = $&id_a\"",
+        "echo \"gm_op = $&gm_op\"",
+        "ac lin 1 1e6 1e6",
+        "let gm_ac = abs(real(i(vd)))",
+        "let cgg_ac = abs(imag(i(vg)))/(2*pi*1e6)",
+        "echo \"gm_ac = $&gm_ac\"",
+        "echo \"cgg_ac = $&cgg_ac\"",
+        "noise v(out) vg lin 1 1e9 1e9",
+        "setplot noise1",
+        "let drain_noise = onoise_spectrum^2",
+        "echo \"drain_noise = $&drain_noise\"",
+        ".endc",
+        ".end", ""])
+    log = ngspice.run(deck, folder, "direct")
+    figures = {}
+    for line in log.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("id_a", "gm_op", "gm_ac", "cgg_ac", "drain_noise"):
+            figures[name] = float(value)
+    assert len(figures) == 5, log[-2000:]
+    return figures
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("device, length_um, vgs", [("nfet_01v8", 2.0, 0.8), ("pfet_01v8", 2.0, 1.1)])
+def test_table_point_matches_a_direct_simulation(tmp_path, device, length_um, vgs):
+    data = table.load_corner(LUTS, device, "tt")
+    vds = 0.9
+    index = (int(np.argmin(np.abs(data.axes["l_um"] - length_um))), int(np.argmin(np.abs(data.axes["vgs_v"] - vgs))),
+             int(np.argmin(np.abs(data.axes["vds_v"] - vds))), 0)
+    assert data.axes["l_um"][index[0]] == length_um and data.axes["vgs_v"][index[1]] == pytest.approx(vgs)
+    width = data.meta["width_um"]
+    direct = direct_point(device, length_um, vgs, vds, folder=tmp_path)
+    kt = BOLTZMANN_J_PER_K * (27 + 273.15)
+    id_w = data.data["id_w"][index]
+    gm_w = data.data["gm_w"][index]
+    cgg_w = data.data["cgg_w"][index]
+    gamma = data.noise["gamma"][index]
+    # the terminal gm of .ac is degenerated by the source and drain resistance of the kit's subcircuit
+    assert id_w * width == pytest.approx(direct["id_a"], rel=1e-3)
+    assert gm_w * width == pytest.approx(direct["gm_op"], rel=1e-3)
+    assert gm_w * width == pytest.approx(direct["gm_ac"], rel=0.03)
+    assert cgg_w * width == pytest.approx(direct["cgg_ac"], rel=0.03)
+    assert gamma == pytest.approx(direct["drain_noise"] / (4 * kt * direct["gm_ac"]), rel=0.10)
+
+
+# BY HAND
+
+# nshort_model.11 of the kit (L 2 um to 4 um, W 5 um to 7 um): NFACTOR with its small L and W terms,
+# NDEP, TOXE and EPSROX, at TNOM = 30 C; CIT and CDSC are zero and the CDSCD term vanishes at L = 3 um.
+NFACTOR = 2.672677675829692
+NDEP_PER_M3 = 1.7e23
+TOXE_M = 4.148e-9
+EPSROX = 3.9
+TNOM_K = 303.15
+EPSILON0_F_PER_M = 8.85418e-12
+EPSSI_F_PER_M = 1.03594e-10
+
+
+def slope_factor_by_hand():
+    """n = 1 + NFACTOR Cdep/Coxe, as BSIM4 sets it in weak inversion, with phi at TNOM as BSIM4 takes it."""
+    vtm0 = BOLTZMANN_J_PER_K * TNOM_K / CHARGE_C
+    eg0 = 1.16 - 7.02e-4 * TNOM_K ** 2 / (TNOM_K + 1108.0)
+    ni_per_cm3 = 1.45e10 * (TNOM_K / 300.15) ** 1.5 * math.exp(21.5565981 - eg0 / (2 * vtm0))
+    phi = 0.4 + vtm0 * math.log(NDEP_PER_M3 * 1e-6 / ni_per_cm3)
+    xdep = math.sqrt(2 * EPSSI_F_PER_M * phi / (CHARGE_C * NDEP_PER_M3))
+    coxe = EPSROX * EPSILON0_F_PER_M / TOXE_M
+    return 1 + NFACTOR * (EPSSI_F_PER_M / xdep) / coxe
+
+
+def test_slope_factor_by_hand_is_plausible():
+    assert slope_factor_by_hand() == pytest.approx(1.421, abs=0.005)
+
+
+@pytest.mark.ngspice
+def test_weak_inversion_gm_id_matches_one_over_n_ut():
+    data = table.load_corner(LUTS, "nfet_01v8", "tt")
+    length = int(np.flatnonzero(data.axes["l_um"] == 3.0)[0])
+    drain = int(np.argmin(np.abs(data.axes["vds_v"] - 0.9)))
+    ut = BOLTZMANN_J_PER_K * (data.temp_c + 273.15) / CHARGE_C
+    expected = 1 / (slope_factor_by_hand() * ut)
+    curve = data.data["gm_id"][length, :, drain, 0]
+    vgs = data.axes["vgs_v"]
+    plateau = curve[(vgs >= 0.2) & (vgs <= 0.3)]
+    assert np.all(np.abs(plateau / expected - 1) < 0.03), (plateau, expected)
+
+
+def test_missing_crossing_table_is_named(tmp_path):
+    # a step that needs the slow and cold crossing must fail when only the CI corners are built
+    (tmp_path / "pfet_01v8_tt.npz").write_bytes(b"")
+    with pytest.raises(table.TableError, match="pfet_01v8 at corner ss_cold"):
+        table.load_corner(tmp_path, "pfet_01v8", "ss_cold")
