@@ -6,9 +6,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/csa_channel.toml
 CELLS := csa_amp csa_fb
 
-.PHONY: all venv sizes check-sizes netlists layout signoff test lock clean
+LUT_CONFIG := design/luts.toml
+LUTS := build/luts/.built
 
-all: netlists layout signoff
+.PHONY: all venv luts check-luts sizes check-sizes netlists layout signoff test lock clean
+
+all: luts check-luts netlists layout signoff
 
 # ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -18,6 +21,17 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 venv: $(VENV)/.installed
+
+# LOOKUP TABLES
+luts: $(LUTS)
+
+$(LUTS): $(LUT_CONFIG) bocage_gmid/lut.py bocage_gmid/table.py $(VENV)/.installed
+	$(TOOL) lut --config $(LUT_CONFIG) --out build/luts --work build/luts/work
+	$(TOOL) lut-plots --config $(LUT_CONFIG) --luts build/luts --corner tt
+	touch $@
+
+check-luts: luts
+	$(TOOL) check --config $(LUT_CONFIG) --luts build/luts --report build/reports/lut_checks.md
 
 # SIZES
 sizes: venv
@@ -39,7 +53,7 @@ signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
 
 # TESTS
-test: venv netlists
+test: venv netlists luts
 	$(PY) -m pytest -q tests
 
 # LOCKED COPIES

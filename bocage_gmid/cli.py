@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import firstcut, kit, layout, netlist, ngspice
+from . import firstcut, kit, layout, lut, netlist, ngspice, pending, table
 
 
 def main(argv=None):
@@ -23,6 +23,26 @@ def main(argv=None):
     drawn.add_argument("--sizes", default="design/sizes.json")
     drawn.add_argument("--out", default="build/layout")
 
+    tables = commands.add_parser("lut", help="sweep the lookup tables in ngspice")
+    tables.add_argument("--config", default="design/luts.toml")
+    tables.add_argument("--out", default="build/luts")
+    tables.add_argument("--work", default="build/luts/work")
+    tables.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    tables.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    tables.add_argument("--device", action="append", help="only this device (repeatable)")
+
+    plots = commands.add_parser("lut-plots", help="plot the tables of one corner")
+    plots.add_argument("--config", default="design/luts.toml")
+    plots.add_argument("--luts", default="build/luts")
+    plots.add_argument("--corner", default="tt")
+
+    checks = commands.add_parser("check", help="physics checks of the lookup tables")
+    checks.add_argument("--config", default="design/luts.toml")
+    checks.add_argument("--luts", default="build/luts")
+    checks.add_argument("--synthetic", default="tests/cases/lut_gamma_0p2.npz")
+    checks.add_argument("--report", default="build/reports/lut_checks.md")
+    checks.add_argument("--pending", default="signoff/pending")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "firstcut":
@@ -34,8 +54,19 @@ def main(argv=None):
         elif args.command == "layout":
             for path in layout.build(args.sizes, args.out, args.cells):
                 print(f"wrote {path}")
+        elif args.command == "lut":
+            config = lut.load_config(args.config)
+            lut.sweep_all(config, args.out, args.work, args.jobs, args.corner, args.device)
+        elif args.command == "lut-plots":
+            from . import lutplot
+            config = lut.load_config(args.config)
+            for path in lutplot.plot_corner(args.luts, config["devices"], args.corner):
+                print(f"wrote {path}")
+        elif args.command == "check":
+            from . import lutcheck
+            return lutcheck.main(args.config, args.luts, args.synthetic, args.report, args.pending)
     except (firstcut.SizingError, kit.KitError, ngspice.SimulationError, netlist.NetlistError,
-            layout.LayoutError) as error:
+            layout.LayoutError, lut.LutError, table.TableError, pending.PendingError) as error:
         print(f"bocage-gmid {args.command}: {error}", file=sys.stderr)
         return 1
     return 0
