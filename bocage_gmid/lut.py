@@ -195,7 +195,7 @@ def deck(config, device, corner, model_file):
     for index, vgs in enumerate(axes["vgs_v"]):
         lines.append(f"vg{index} g{index} 0 {sign * vgs:.6g}")
     lines += ["vd d 0 0", "vb b 0 0", "hout out 0 vd 1", "vin in 0 0 ac 1", "", "* ANALYSIS", ".control",
-              "set filetype=binary"]
+              "set filetype=binary", "set num_threads=1"]
     dc_saves = [f"@{_instance(device, index)}[{quantity}]"
                 for index in range(axes["vgs_v"].size) for quantity in DC_QUANTITIES]
     noise_saves = ["onoise_spectrum", "onoise_total"] + [f"onoise.{_instance(device, index)}.{part}"

@@ -20,6 +20,8 @@ def run(deck_text, folder, name="deck"):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    # ngspice ignores OMP_NUM_THREADS and runs two threads unless num_threads is set
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(

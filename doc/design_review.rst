@@ -49,7 +49,7 @@ First review
      - The headroom check used ss at 100 °C, where the pfet threshold is about 0.2 V lower than at -40 °C, and the tables did not reach the crossings.
      - high
      - Tables are also built for ss at -40 °C and ff at 100 °C. A step that names a corner without a table fails and names it.
-     - A unit test in which the ss -40 °C table is missing, and the crossing run of the pulse and noise benches. Comes with the lookup tables. Open.
+     - CI builds the nfet_01v8 and pfet_01v8 tables at ss -40 °C and ff 100 °C with the CI corners. ``tests/test_lut_sweep.py`` loads the ss -40 °C table from a folder that holds only tt, which must fail naming the device and the corner. The plan's own test with that table missing comes with the design plan, and the crossing runs of the pulse and noise benches come with those benches. Open for those parts.
    * - 8
      - The reset switch rule ignored body effect and cold. At ss and -40 °C the switch runs in weak inversion and a hold derived at 100 °C covers a third of the discharge.
      - medium

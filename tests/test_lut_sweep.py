@@ -100,6 +100,8 @@ def test_deck_reads_the_models_once_and_steps_every_length():
     assert sum(line.startswith(".lib") for line in lines) == 1
     assert ".lib /models/sky130.lib.spice ss" in lines
     assert ".temp -40" in lines
+    # ngspice runs two threads unless told
+    assert "set num_threads=1" in lines
     assert [line for line in lines if line.startswith("alterparam")] == ["alterparam length=0.5",
                                                                         "alterparam length=2.0"]
     assert sum(line == "reset" for line in lines) == 2

@@ -12,6 +12,7 @@ Short ngspice decks that answer the second review of the channel plan. Each prin
 | `psrr_amp_bias.sp` | tt | supply ripple at `csa_out` with an ideal `vref_csa`, first-cut `csa_amp` against two what-if bias variants (longer tail and longer pbias sink) |
 | `reference_noise.sp` | tt | ENC added by each reference through the filter, by .noise weighted with a noiseless CR-RC, and spot noise at the gate |
 | `csa_headroom_ss_cold.sp` | ss -40 °C 1.60 V, res and cap low | two 50 fC hits with no reset between them, and a 10 fC staircase showing where the second stage leaves saturation |
+| `lut_speed.py` | tt | wall time of the whole table set, one nfet_01v8 table swept by `bocage-gmid lut` against the same grid swept the usual way (one process per L, models read each time, .noise one point at a time), and the lookup rate; run as `python studies/lut_speed.py` from the project's root |
 | `reset_pedestal_tt.sp` | tt | sign and size of the `csa_out` step when the `csa_fb` switch opens, 1 ns and 10 ns edges, and a what-if with the switch on the input side of Rrst (the earlier placement) |
 
 The ss -40 °C deck with res and cap low includes the kit's parameter and model files directly, in the order of the kit's own `.lib` sections, because the kit has no section with ss devices and low passives. The shaper figures assume a CR-RC with Rf/Rs = e and τ = 1 µs, whose gain at 100 kHz is 1.22.
