@@ -117,18 +117,23 @@ def _at_vgs(vgs):
     return lambda index: f"VGS = {vgs[index]:.3f} V"
 
 
+def _gm_id_curve(vgs, gm_id, vth):
+    """VGS, gm/ID and Vt as arrays, and the problems that keep them from being one finite, ordered curve."""
+    arrays, problems = _curves({"VGS": vgs, "gm/ID": gm_id, "Vt": vth})
+    if problems:
+        return (None, None, None), problems
+    vgs, gm_id, vth = arrays["VGS"], arrays["gm/ID"], arrays["Vt"]
+    problems = _vgs_problems(vgs)
+    if not problems:
+        problems = _not_finite("gm/ID", gm_id, _at_vgs(vgs)) + _not_finite("Vt", vth, _at_vgs(vgs))
+    return (vgs, gm_id, vth), problems
+
+
 # CHECKS
 
 def check_plateau(vgs, gm_id, vth, temp_c):
     """gm/ID flat within 10 % over at least 100 mV of VGS below Vt, every plateau point within 1/(2 UT) to 1/UT."""
-    arrays, problems = _curves({"VGS": vgs, "gm/ID": gm_id, "Vt": vth})
-    if problems:
-        return problems
-    vgs, gm_id, vth = arrays["VGS"], arrays["gm/ID"], arrays["Vt"]
-    problems = _vgs_problems(vgs)
-    if problems:
-        return problems
-    problems = _not_finite("gm/ID", gm_id, _at_vgs(vgs)) + _not_finite("Vt", vth, _at_vgs(vgs))
+    (vgs, gm_id, vth), problems = _gm_id_curve(vgs, gm_id, vth)
     if _thermal_voltage_or_none(temp_c) is None:
         problems.append(f"temperature {temp_c} C is not a physical temperature")
     if problems:
@@ -181,14 +186,7 @@ def check_plateau(vgs, gm_id, vth, temp_c):
 
 def check_asymptote(vgs, gm_id, vth, temp_c):
     """gm/ID approaches 2/(VGS - Vt) from below in strong inversion, VGS - Vt of at least 10 UT."""
-    arrays, problems = _curves({"VGS": vgs, "gm/ID": gm_id, "Vt": vth})
-    if problems:
-        return problems
-    vgs, gm_id, vth = arrays["VGS"], arrays["gm/ID"], arrays["Vt"]
-    problems = _vgs_problems(vgs)
-    if problems:
-        return problems
-    problems = _not_finite("gm/ID", gm_id, _at_vgs(vgs)) + _not_finite("Vt", vth, _at_vgs(vgs))
+    (vgs, gm_id, vth), problems = _gm_id_curve(vgs, gm_id, vth)
     if problems:
         return problems
 
