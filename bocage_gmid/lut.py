@@ -1,7 +1,6 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from . import kit, table
+from . import kit, ngspice, table
 
 BOLTZMANN_J_PER_K = 1.380649e-23
 KELVIN_OFFSET_K = 273.15
@@ -43,9 +42,9 @@ class Stop:
                 process.kill()
             self.processes.add(process)
 
-    def discard(self, process):
+    def discard_finished(self):
         with self.lock:
-            self.processes.discard(process)
+            self.processes = {process for process in self.processes if process.poll() is None}
 
     def set(self):
         with self.lock:
@@ -195,7 +194,7 @@ def deck(config, device, corner, model_file):
     for index, vgs in enumerate(axes["vgs_v"]):
         lines.append(f"vg{index} g{index} 0 {sign * vgs:.6g}")
     lines += ["vd d 0 0", "vb b 0 0", "hout out 0 vd 1", "vin in 0 0 ac 1", "", "* ANALYSIS", ".control",
-              "set filetype=binary", "set num_threads=1"]
+              "set filetype=binary"]
     dc_saves = [f"@{_instance(device, index)}[{quantity}]"
                 for index in range(axes["vgs_v"].size) for quantity in DC_QUANTITIES]
     noise_saves = ["onoise_spectrum", "onoise_total"] + [f"onoise.{_instance(device, index)}.{part}"
@@ -229,46 +228,23 @@ def _chunks(command, items):
 # RUN
 
 def run_ngspice(deck_text, folder, label, progress=None, stop=None):
-    if shutil.which("ngspice") is None:
-        raise LutError("ngspice not found on PATH")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "sweep.sp").write_text(deck_text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    log_lines = []
-    process = subprocess.Popen(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    timer = threading.Timer(TIMEOUT_S, process.kill)
-    timer.start()
-    if stop:
-        stop.add(process)
+
+    def relay(line):
+        if line.startswith("progress") and progress:
+            progress(f"{label}: {line.split(' ', 1)[1].strip()}")
+
     try:
-        for line in process.stdout:
-            log_lines.append(line)
-            if line.startswith("progress") and progress:
-                progress(f"{label}: {line.split(' ', 1)[1].strip()}")
-        process.wait()
-    finally:
-        timer.cancel()
-        if process.poll() is None:
-            process.kill()
-            process.wait()
+        return ngspice.run(deck_text, folder, "sweep", relay, stop.add if stop else None, TIMEOUT_S)
+    except ngspice.SimulationError as error:
         if stop:
-            stop.discard(process)
-    log = "".join(log_lines)
-    if stop:
-        stop.check(label)
-    (folder / "sweep.log").write_text(log)
-    if process.returncode != 0:
-        raise LutError(f"ngspice failed on {label} (exit {process.returncode}), see {folder / 'sweep.log'}:\n"
-                       f"{log[-1500:]}")
-    for line in log.splitlines():
-        low = line.strip().lower()
-        if low.startswith("error") or "could not find a valid modelname" in low or "warning: can't find" in low:
-            raise LutError(f"ngspice reported an error on {label}: {line.strip()}")
-    return log
+            stop.check(label)
+        raise LutError(f"{label}: {error}") from error
+    finally:
+        if stop:
+            stop.discard_finished()
 
 
 def _read(path):

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from spicelib import RawRead
@@ -12,8 +13,11 @@ class SimulationError(Exception):
     pass
 
 
-def run(deck_text, folder, name="deck"):
-    """Run one batch ngspice deck in its own folder, on one thread, and return the log text."""
+def run(deck_text, folder, name="deck", on_line=None, started=None, timeout_s=TIMEOUT_S):
+    """Run one batch ngspice deck in its own folder, on one thread, and return the log text.
+
+    on_line sees each line of the log as it comes, and started sees the process once it runs, so that a
+    caller can kill it."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice not found on PATH")
     folder = Path(folder)
@@ -23,20 +27,39 @@ def run(deck_text, folder, name="deck"):
     # ngspice ignores OMP_NUM_THREADS and runs two threads unless num_threads is set
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout_s, expire)
+    timer.start()
+    lines = []
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT_S,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out after {TIMEOUT_S} s on {deck}") from error
-    log = result.stdout + result.stderr
+        if started:
+            started(process)
+        for line in process.stdout:
+            lines.append(line)
+            if on_line:
+                on_line(line)
+        process.wait()
+    finally:
+        timer.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    log = "".join(lines)
     (folder / f"{name}.out").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}):\n{log[-2000:]}")
+    if expired.is_set():
+        raise SimulationError(f"ngspice timed out after {timeout_s} s on {deck}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice failed on {deck} (exit {process.returncode}):\n{log[-2000:]}")
     for line in log.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "could not find a valid modelname" in low:
+        low = line.strip().lower()
+        if low.startswith("error") or "could not find a valid modelname" in low or "warning: can't find" in low:
             raise SimulationError(f"ngspice reported an error on {deck}: {line.strip()}")
     return log
 

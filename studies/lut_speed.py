@@ -24,7 +24,6 @@ CORNER = "tt"
 LOOKUP_POINTS = 1_000_000
 LOOKUP_SEED = 1
 TIMEOUT_S = 3600               # per child process
-ERROR_MARKERS = ("could not find a valid modelname", "warning: can't find")
 
 
 class BenchError(Exception):
@@ -38,21 +37,15 @@ def children_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def child_env(home):
-    """Environment of every child: one ngspice thread, this checkout first on the path.
-
-    ngspice ignores OMP_NUM_THREADS and runs two threads unless its num_threads variable is set, and it reads
-    .spiceinit from the home folder when the run folder has none, so every child gets a home folder of its own."""
-    home.mkdir(parents=True, exist_ok=True)
-    (home / ".spiceinit").write_text("set num_threads=1\n")
+def child_env():
+    """Environment of our command: this checkout first on the path."""
     path = os.environ.get("PYTHONPATH")
-    return dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1",
-                PYTHONPATH=str(ROOT) + (os.pathsep + path if path else ""))
+    return dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(ROOT) + (os.pathsep + path if path else ""))
 
 
 def run_command(argv, log_path, label):
     """Run one of our commands, relay its lines as progress and keep them in log_path; a failure raises."""
-    process = subprocess.Popen(argv, cwd=ROOT, env=child_env(log_path.parent / "home"), stdout=subprocess.PIPE,
+    process = subprocess.Popen(argv, cwd=ROOT, env=child_env(), stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
     timer = threading.Timer(TIMEOUT_S, process.kill)
     timer.start()
@@ -189,56 +182,32 @@ def time_usual(folder, config):
     # This time covers the ngspice runs alone, while ours covers our whole command with the parsing and writing.
     corner = lut.corner_of(config, CORNER)
     model_file = kit.model_file(config["kit"])
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice not found on PATH")
     axes = config["axes"]
     expected = ([f"dc_{index}.raw" for index in range(axes["vsb_v"].size)]
                 + [f"noise_{gate}_{drain}.raw" for gate in range(axes["vgs_v"].size)
                    for drain in range(axes["vds_v"].size)])
-    environment = child_env(folder / "home")
     total = 0.0
     before = children_cpu_s()
     for index, length in enumerate(axes["l_um"]):
-        run = fresh(folder / f"l_{index}")
-        (run / "usual.sp").write_text(usual_deck(config, DEVICE, corner, model_file, length))
-        with open(run / "usual.log", "w") as log:
-            start = time.monotonic()
-            process = subprocess.Popen(["ngspice", "-b", "usual.sp"], cwd=run, env=environment, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            try:
-                process.wait(timeout=TIMEOUT_S)
-            except subprocess.TimeoutExpired:
-                process.kill()
-                process.wait()
-                raise BenchError(f"usual way at L = {length:g} um timed out after {TIMEOUT_S} s, see {run}")
-            elapsed = time.monotonic() - start
+        run = folder / f"l_{index}"
+        label = f"usual way at L = {length:g} um"
+        start = time.monotonic()
+        lut.run_ngspice(usual_deck(config, DEVICE, corner, model_file, length), run, label)
+        elapsed = time.monotonic() - start
         total += elapsed
-        check_usual_run(run, process.returncode, expected, length)
+        missing = [name for name in expected if not (run / name).is_file() or (run / name).stat().st_size == 0]
+        if missing:
+            raise BenchError(f"{label} wrote {len(expected) - len(missing)} of {len(expected)} raw files "
+                             f"(first missing: {missing[0]}), see {run}")
         print(f"progress usual way: L = {length:g} um ({index + 1} of {axes['l_um'].size}) took {elapsed:.1f} s",
               flush=True)
     return total, children_cpu_s() - before
-
-
-def check_usual_run(run, returncode, expected, length):
-    label = f"usual way at L = {length:g} um"
-    if returncode != 0:
-        raise BenchError(f"{label} failed (exit {returncode}), see {run / 'usual.log'}")
-    for line in (run / "usual.log").read_text().splitlines():
-        low = line.strip().lower()
-        if low.startswith("error") or any(marker in low for marker in ERROR_MARKERS):
-            raise BenchError(f"{label}: ngspice reported {line.strip()!r}, see {run / 'usual.log'}")
-    missing = [name for name in expected if not (run / name).is_file() or (run / name).stat().st_size == 0]
-    if missing:
-        raise BenchError(f"{label} wrote {len(expected) - len(missing)} of {len(expected)} raw files "
-                         f"(first missing: {missing[0]}), see {run}")
 
 
 # LOOKUP
 
 def time_lookup(luts):
     written = table.load_corner(luts, DEVICE, CORNER)
-    if not hasattr(written, "lookup"):
-        raise BenchError("bocage_gmid.table.Table has no lookup")
     axes = written.axes
     rng = np.random.default_rng(LOOKUP_SEED)
     l_um = np.exp(rng.uniform(np.log(axes["l_um"][0]), np.log(axes["l_um"][-1]), LOOKUP_POINTS))

@@ -100,8 +100,6 @@ def test_deck_reads_the_models_once_and_steps_every_length():
     assert sum(line.startswith(".lib") for line in lines) == 1
     assert ".lib /models/sky130.lib.spice ss" in lines
     assert ".temp -40" in lines
-    # ngspice runs two threads unless told
-    assert "set num_threads=1" in lines
     assert [line for line in lines if line.startswith("alterparam")] == ["alterparam length=0.5",
                                                                         "alterparam length=2.0"]
     assert sum(line == "reset" for line in lines) == 2
@@ -154,6 +152,8 @@ def test_missing_raw_file_fails(small_tables, tmp_path):
     corner = lut.corner_of(config, "tt")
     folder = tmp_path / "run"
     lut.run_ngspice(lut.deck(config, "nfet_01v8", corner, kit.model_file("sky130A")), folder, "nfet tt")
+    # ngspice runs two threads unless told
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
     (folder / "noise_1_3.raw").unlink()
     with pytest.raises(LutError, match="noise_1_3.raw"):
         lut.assemble(config, "nfet_01v8", corner, folder)
