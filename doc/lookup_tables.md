@@ -91,15 +91,15 @@ The direct figures come from the test's own deck, run on 2026-12-25. The .ac gm 
 
 | Figure | Value |
 |---|---|
-| whole set, ten tables, wall time on 8 cores | 71.2 s (254.9 CPU-s) |
-| one table, ours, one core | 20.6 s |
-| one table, the usual way, one core | 58.0 s |
-| speedup | 2.82 |
-| lookup of 10⁶ random points (`Table.lookup("gm_id", ...)`) | 1.76·10⁶ points/s |
+| whole set, ten tables, wall time on 8 cores | 76.0 s (259.3 CPU-s) |
+| one table, ours, one core | 23.6 s |
+| one table, the usual way, one core | 56.9 s |
+| speedup | 2.41 |
+| lookup of 10⁶ random points (`Table.lookup("gm_id", ...)`) | 2.0·10⁶ points/s |
 
-These are from one run on 2026-12-25 on this machine, with nothing else running. A repeat of our one-table command three times after one warm-up run gave a median of 22.5 s of wall time (21.8 s to 22.9 s), with a peak of 103 MiB. Two earlier runs of the benchmark, with another job on the machine, gave speedups of 3.02 and 2.36 (the second with two ngspice threads), and the lookup rate ranged from 1.8·10⁶ to 3.2·10⁶ points/s.
+These are from one run of the script as committed, on 2026-12-25 on this machine, with nothing else running. A repeat of our one-table command three times after one warm-up run gave a median of 22.5 s of wall time (21.8 s to 22.9 s), with a peak of 103 MiB. Three earlier runs of the benchmark gave speedups of 2.82 (quiet machine), 3.02 (another job running) and 2.36 (two ngspice threads), and the lookup rate ranged from 1.6·10⁶ to 3.2·10⁶ points/s.
 
-The speedup misses our target of 5, and the miss stands in `signoff/pending`. One .noise point of one device costs about 0.3 ms here, not the 12 ms the plan assumed, so the usual way spends most of its time (about 37 s of 58 s) reading the models twelve times. Our one table spends about 3 s reading the models, 3 s in the twelve `reset`s, 2 s in the .dc sweeps, 8 s in .noise and 3 s reading the raw files and writing the table. Three layouts were tried on this table:
+The speedup misses our target of 5, and the miss stands in `signoff/pending`. One .noise point of one device costs about 0.3 ms here, not the 12 ms the plan assumed, so the usual way spends most of its time (about 37 s of 57 s) reading the models twelve times. Our one table spends about 3 s reading the models, 3 s in the twelve `reset`s, 2 s in the .dc sweeps, 8 s in .noise and 3 s reading the raw files and writing the table. Three layouts were tried on this table:
 
 | Layout of the sweep deck | ngspice time, one table |
 |---|---|
