@@ -9,9 +9,9 @@ CELLS := csa_amp csa_fb
 LUT_CONFIG := design/luts.toml
 LUTS := build/luts/.built
 
-.PHONY: all venv luts check-luts sizes check-sizes netlists layout signoff test lock clean
+.PHONY: all venv luts check-luts calibrate sizes check-sizes netlists layout signoff test lock clean
 
-all: luts check-luts netlists layout signoff
+all: luts check-luts calibrate netlists layout signoff
 
 # ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -32,6 +32,12 @@ $(LUTS): $(LUT_CONFIG) bocage_gmid/lut.py bocage_gmid/table.py $(VENV)/.installe
 
 check-luts: luts
 	$(TOOL) check --config $(LUT_CONFIG) --luts build/luts --report build/reports/lut_checks.md
+
+# CALIBRATION
+# The tables are not a prerequisite, so that a copy of the project never rebuilds them; a missing table fails.
+calibrate: venv
+	$(TOOL) calibrate --config design/calibration.toml --luts build/luts --work build/calibration \
+		--report build/reports/calibration.md --csv build/reports/calibration.csv --pending signoff/pending
 
 # SIZES
 sizes: venv

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import firstcut, kit, layout, lut, netlist, ngspice, pending, table
+from . import calibration, firstcut, kit, layout, lut, netlist, ngspice, pending, restore, table
 
 
 def main(argv=None):
@@ -43,6 +43,15 @@ def main(argv=None):
     checks.add_argument("--report", default="build/reports/lut_checks.md")
     checks.add_argument("--pending", default="signoff/pending")
 
+    calibrated = commands.add_parser("calibrate", help="hold the CSA equations against ngspice")
+    calibrated.add_argument("--config", default="design/calibration.toml")
+    calibrated.add_argument("--luts", default="build/luts")
+    calibrated.add_argument("--work", default="build/calibration")
+    calibrated.add_argument("--report", default="build/reports/calibration.md")
+    calibrated.add_argument("--csv", default="build/reports/calibration.csv")
+    calibrated.add_argument("--pending", default="signoff/pending")
+    calibrated.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "firstcut":
@@ -65,8 +74,13 @@ def main(argv=None):
         elif args.command == "check":
             from . import lutcheck
             return lutcheck.main(args.config, args.luts, args.synthetic, args.report, args.pending)
+        elif args.command == "calibrate":
+            from . import calibration
+            return calibration.main(args.config, ".", args.luts, args.work, args.report, args.csv, args.pending,
+                                    args.jobs)
     except (firstcut.SizingError, kit.KitError, ngspice.SimulationError, netlist.NetlistError,
-            layout.LayoutError, lut.LutError, table.TableError, pending.PendingError) as error:
+            layout.LayoutError, lut.LutError, table.TableError, pending.PendingError, calibration.CalibrationError,
+            restore.RestoreError) as error:
         print(f"bocage-gmid {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

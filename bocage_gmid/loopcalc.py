@@ -53,6 +53,31 @@ def read_figures(text, names):
 
 # OPERATING POINT
 
+@dataclass(frozen=True)
+class Core:
+    """Small-signal model of csa_amp with csa_fb, reset open: the two stages of the high-level model."""
+    gm1_s: float               # one side of the pair
+    g1_s: float                # first-stage output conductance, 1/R1
+    c1_f: float                # first-stage output node n1
+    gm2_s: float
+    g2_s: float                # 1/R2
+    c2_f: float                # amplifier's own load at out, without the feedback network
+    cc_f: float                # Cc plus the second-stage gate-drain capacitance
+    cf_f: float
+    cin_f: float               # pair's share of the input node, the tail following half the input
+    mirror_g_s: float
+    mirror_c_f: float
+    mirror_ratio: float
+    transcapacitance_f: float  # pair's gate-to-drain transcapacitance
+
+    def beta(self, cdet_f):
+        return self.cf_f / (self.cf_f + cdet_f + self.cin_f)
+
+    def load_f(self, cdet_f):
+        """Load at out with the feedback network, Cf in series with the input node."""
+        return self.c2_f + self.cf_f * (1 - self.beta(cdet_f))
+
+
 def _get(op, device, quantity):
     try:
         return op[device][quantity]
@@ -67,67 +92,83 @@ def _side(op, prefix):
     return names
 
 
-def _gate_caps(op, device):
-    """Gate to source, drain and bulk, intrinsic plus overlap, in farads."""
-    cgs = -_get(op, device, "cgs") + _get(op, device, "cgso")
-    cgd = -_get(op, device, "cgd") + _get(op, device, "cgdo")
-    cgb = -_get(op, device, "cgb") + _get(op, device, "cgbo")
-    return cgs, cgd, cgb
+def devices_from_op(op):
+    """Per-device gm, gds and capacitances (positive, intrinsic plus overlap) from ngspice's BSIM4 quantities."""
+    devices = {}
+    for name, quantities in op.items():
+        if "capacitance" in quantities or "c_start" in quantities:
+            continue    # a capacitor or a resistor segment
+        get = lambda quantity: _get(op, name, quantity)
+        devices[name] = {
+            "gm": get("gm"), "gds": get("gds"),
+            "cgs": -get("cgs") + get("cgso"), "cgd": -get("cgd") + get("cgdo"), "cgb": -get("cgb") + get("cgbo"),
+            "cdb": get("capbd"), "transcapacitance": get("cgdo") - get("cdg"),
+        }
+    return devices
 
 
-def loop_from_op(op, cdet_f):
-    """Reset-open loop of csa_amp and csa_fb from the operating point of every device (op[device][quantity])."""
-    get = lambda device, quantity: _get(op, device, quantity)
-    side_a, side_b = _side(op, "m1a"), _side(op, "m1b")
+def core_from_devices(devices, cc_f, cf_f):
+    """The two-stage model from per-device small-signal data (gm, gds, cgs, cgd, cgb, cdb, transcapacitance)."""
+    get = lambda device, quantity: _get(devices, device, quantity)
+    side_a, side_b = _side(devices, "m1a"), _side(devices, "m1b")
     gm1 = sum(get(m, "gm") for m in side_a)
     gm2, gm7 = get("m6", "gm"), get("m7", "gm")
-    cf = get("cf", "capacitance")
 
-    # feedback factor, the tail following half the input
-    cin = 0.0
-    for m in side_a:
-        cgs, cgd, cgb = _gate_caps(op, m)
-        cin += (cgs + cgb) / 2 + cgd
-    beta = cf / (cf + cdet_f + cin)
+    # input node, the tail following half the input
+    cin = sum((get(m, "cgs") + get(m, "cgb")) / 2 + get(m, "cgd") for m in side_a)
 
     # mirror node
     g_mirror = get("m3a", "gm") + get("m3a", "gds") + sum(get(m, "gds") for m in side_a)
-    c_mirror = get("m3a", "capbd") + _gate_caps(op, "m3b")[1]
+    c_mirror = get("m3a", "cdb") + get("m3b", "cgd")
     for m in ("m3a", "m3b"):
-        cgs, _, cgb = _gate_caps(op, m)
-        c_mirror += cgs + cgb
+        c_mirror += get(m, "cgs") + get(m, "cgb")
     for m in side_a:
-        c_mirror += get(m, "capbd") + _gate_caps(op, m)[1]
-    mirror_ratio = get("m3b", "gm") / g_mirror
+        c_mirror += get(m, "cdb") + get(m, "cgd")
 
     # first-stage output n1 and second-stage output
-    cgs6, cgd6, cgb6 = _gate_caps(op, "m6")
-    cc = get("cc", "capacitance") + cgd6
     g1 = get("m3b", "gds") + sum(get(m, "gds") for m in side_b)
-    c1 = cgs6 + cgb6 + get("m3b", "capbd") + _gate_caps(op, "m3b")[1]
-    c1 += sum(get(m, "capbd") + _gate_caps(op, m)[1] for m in side_b)
+    c1 = get("m6", "cgs") + get("m6", "cgb") + get("m3b", "cdb") + get("m3b", "cgd")
+    c1 += sum(get(m, "cdb") + get(m, "cgd") for m in side_b)
     # Cgd of m7 couples out into the pbias diode node, and m7 returns gm7/gm10 times that current to out,
     # so it loads out like a larger capacitor.
     g_pbias = get("m10", "gm") + get("m10", "gds") + get("m9", "gds")
-    cgd7 = _gate_caps(op, "m7")[1]
     g2 = get("m6", "gds") + get("m7", "gds")
-    c2 = get("m6", "capbd") + get("m7", "capbd") + cgd7 * (1 + gm7 / g_pbias) + cf * (1 - beta)
+    c2 = get("m6", "cdb") + get("m7", "cdb") + get("m7", "cgd") * (1 + gm7 / g_pbias)
+    return Core(
+        gm1_s=gm1, g1_s=g1, c1_f=c1, gm2_s=gm2, g2_s=g2, c2_f=c2, cc_f=cc_f + get("m6", "cgd"), cf_f=cf_f,
+        cin_f=cin, mirror_g_s=g_mirror, mirror_c_f=c_mirror, mirror_ratio=get("m3b", "gm") / g_mirror,
+        transcapacitance_f=sum(get(m, "transcapacitance") for m in side_a),
+    )
+
+
+def core_from_op(op):
+    return core_from_devices(devices_from_op(op), _get(op, "cc", "capacitance"), _get(op, "cf", "capacitance"))
+
+
+def loop_from_core(core, cdet_f):
+    beta = core.beta(cdet_f)
+    g1, g2, c1, cc, gm2 = core.g1_s, core.g2_s, core.c1_f, core.cc_f, core.gm2_s
+    c2 = core.load_f(cdet_f)
 
     # two-stage Miller denominator a0 + a1 s + a2 s^2
     a0 = g1 * g2
     a1 = g1 * (c2 + cc) + g2 * (c1 + cc) + gm2 * cc
     a2 = c1 * c2 + cc * (c1 + c2)
 
-    transcapacitance = sum(get(m, "cgdo") - get(m, "cdg") for m in side_a)
     two_pi = 2 * math.pi
     return Loop(
-        beta=beta, gm1_s=gm1, cc_f=cc,
-        gain_ratio=gm2 * cc / a1 * (1 + mirror_ratio) / 2,
+        beta=beta, gm1_s=core.gm1_s, cc_f=cc,
+        gain_ratio=gm2 * cc / a1 * (1 + core.mirror_ratio) / 2,
         dominant_pole_hz=a0 / a1 / two_pi, second_pole_hz=a1 / a2 / two_pi,
         rhp_zero_hz=gm2 / cc / two_pi,
-        mirror_pole_hz=g_mirror / c_mirror / two_pi, mirror_ratio=mirror_ratio,
-        pair_zero_hz=gm1 / transcapacitance / two_pi,
+        mirror_pole_hz=core.mirror_g_s / core.mirror_c_f / two_pi, mirror_ratio=core.mirror_ratio,
+        pair_zero_hz=core.gm1_s / core.transcapacitance_f / two_pi,
     )
+
+
+def loop_from_op(op, cdet_f):
+    """Reset-open loop of csa_amp and csa_fb from the operating point of every device (op[device][quantity])."""
+    return loop_from_core(core_from_op(op), cdet_f)
 
 
 # PREDICTION

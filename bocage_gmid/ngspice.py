@@ -55,6 +55,11 @@ def run(deck_text, folder, name="deck", on_line=None, started=None, timeout_s=TI
     (folder / f"{name}.out").write_text(log)
     if expired.is_set():
         raise SimulationError(f"ngspice timed out after {timeout_s} s on {deck}")
+    for line in log.splitlines():
+        if "operating point could not be simulated" in line or line.startswith("op simulation(s) aborted"):
+            raise SimulationError(f"ngspice found no operating point on {deck}: {line.strip()}")
+        if "simulation(s) aborted" in line:
+            raise SimulationError(f"ngspice aborted an analysis on {deck}: {line.strip()}")
     if process.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck} (exit {process.returncode}):\n{log[-2000:]}")
     for line in log.splitlines():

@@ -106,6 +106,26 @@ class Table:
         vgs = self.vgs_for(gm_id, l_um, vds_v, vsb_v)
         return self.lookup(name, l_um, vgs, vds_v, vsb_v)
 
+    def vgs_for_current(self, id_w, l_um, vds_v, vsb_v=0.0):
+        """VGS at which the current density ID/W equals id_w, interpolated in log(ID/W) along the VGS axis."""
+        shape, points = _points(id_w=id_w, l_um=l_um, vds_v=vds_v, vsb_v=vsb_v)
+        vgs_axis = self.axes["vgs_v"]
+        result = np.empty(points["id_w"].size)
+        for index in range(result.size):
+            column = self.lookup("id_w", points["l_um"][index], vgs_axis, points["vds_v"][index],
+                                 points["vsb_v"][index])
+            usable = column > 0
+            if not np.all(np.diff(column[usable]) > 0):
+                raise TableError(f"{self.device} at {self.corner}: ID/W does not rise with VGS at "
+                                 f"{_describe(points, index)}")
+            target = points["id_w"][index]
+            low, high = column[usable][0], column[usable][-1]
+            if not low <= target <= high:
+                raise TableError(f"{self.device} at {self.corner}: ID/W = {target:.4g} A/um lies outside "
+                                 f"{low:.4g} to {high:.4g} at {_describe(points, index)}")
+            result[index] = np.interp(np.log(target), np.log(column[usable]), vgs_axis[usable])
+        return result.reshape(shape)
+
     def _grid(self, name):
         """Grid array of name and the VSB axis it lives on; a ratio is formed on the grid and kept."""
         known = QUANTITIES + NOISE_QUANTITIES

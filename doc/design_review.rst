@@ -100,3 +100,48 @@ These cases were raised by reading the plan and the specification. Each was run 
      - medium
      - The reset bench prints ``pedestal_fc`` as the magnitude of the settled step times Cf and the signed step under a name no row uses. The reset switch is moved to the output side of Rrst in ``csa_fb``.
      - Measurement cases with steps of each sign at 0.51 fC, which must fail, and 0.49 fC, which must pass, and the reset bench at tt, ss and ff. Comes with the reset bench. Open.
+
+Review of the plan's second revision
+------------------------------------
+
+The plan was revised to answer the second set of cases and reviewed once more against the requirements, the specification and the revised plan. These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1
+     - With the switch on the output side of Rrst, opening the reset raises ``csa_out`` by 1.9 mV to 2.5 mV, in the hit direction. At ``out`` this is a pulse above a threshold at 5 × the ENC limit, so an idle reset reads as a hit and the channel resets in a loop. The magnitude row passes and hides the sign.
+     - high
+     - ``pedestal_signed_fc`` is held by a goal of ours at 0.05 fC or less in the hit direction at every corner. At most one extra reset follows a hit, then the channel re-arms.
+     - Reset-bench cases with an idle reset and no hit, and with ``vth`` at 5 × the ENC limit, in which the channel must re-arm. Comes with the reset bench and the sequencer. Open.
+   * - R2
+     - A vss-referred ``vref_csa`` of I·R in xhigh_po spreads about 1.9:1 over the resistor corner and the model card's temperature factor, which ngspice does not apply. A nominal 0.30 V is 0.41 V at slow, cold and resistors high, where the window's top is 0.24 V to 0.35 V.
+     - high
+     - The window check carries the whole spread of the reference, with the temperature factor applied by hand. The crossing study adds slow, cold and resistors high, and the window limits the pair's L.
+     - A plan unit test with a reference whose spread is 10 mV past the window at that crossing, and the crossing run. Comes with the design plan and the reference. Open.
+   * - R3
+     - The sequencer had no reset, so its power-up state was undefined, and the first idle reset can land on the reset bench's first hit.
+     - medium
+     - An active-low ``rst_n`` on the sequencer and the channel, held low at the start of every bench. Every unused state code decodes to idle.
+     - The sequencer's gate-level simulation from all ones and from random starts, and the reset bench starting from ``rst_n`` low. Comes with the sequencer. Open.
+   * - R4
+     - .op and .ac cannot run a clock, .noise cannot see clock feedthrough, a transistor-level sequencer simulates at about 5 s per µs, and the unbudgeted benches would take the 2-core CI past 60 minutes.
+     - medium
+     - Supply as .op of ``channel`` with ``clk`` still plus a 2 µs transient, psrr as .ac of ``front``, a clock bench for the feedthrough added to the ENC by a goal, rows with mismatch samples on ``front``, and the run-time budget in CPU-minutes for 2 cores.
+     - The CI log's step times against the budget (the calibration step records its own), and the clock bench. Comes with the channel's benches. Open.
+   * - R5
+     - With no switch at the Cd/Rs node, the shaper reset leaves that node 26 mV off at release and ``out`` beyond 1 % until 8.4 µs after a 50 fC hit, and a lone pfet_01v8_lvt trim switch is off below about 0.65 V at ss and -40 °C.
+     - medium
+     - A pfet_01v8_lvt with its n-well at vdd at the Cd/Rs node, and lvt transmission gates for the Cd trim (about 2.3 kΩ at W = 10 µm).
+     - ``dead_time_us`` in the reset bench at every corner and the switch rule of the plan. Comes with the shaper and the reset bench. Open.
+   * - R6
+     - ngspice turns the res_xhigh_po body, a resistor whose value is an expression of its own voltage, into a behavioural source without noise, so Rrst, the shaper resistors and the reference filter resistor vanish from .noise.
+     - high
+     - ``benches/xhigh_po_noise.spice`` wraps each xhigh_po width with a noisy linear resistor of the body's value beside a noiseless VCCS of -1/R, and is read before the kit's library. A noise bench fails unless every xhigh_po instance shows its restoring resistor in the noise summary. The ENC equation carries the same term as the ladder noise of Rrst.
+     - ``tests/test_restore.py`` holds the restored noise of one 19.39 µm segment against 10·√(4kTR) by hand (within 1 %, 0.16 % in its run) and fails the wrapper read after the kit or left out. ``make calibrate`` restores Rrst in ``benches/enc.sp`` and lists the restored body (2.2 e- at Cdet 2 pF) beside the equation's term (2.2 e-). Covered.

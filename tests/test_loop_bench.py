@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bocage_gmid import kit, loopcalc, ngspice
+from bocage_gmid import calibration, kit, loopcalc, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "loop.sp"
@@ -21,8 +21,6 @@ QUANTITIES = ("gm", "gds", "cgg", "cgs", "cgd", "cgb", "cdg", "capbd", "cgso", "
 FIGURES = ("csa_out", "csa_out_minus_in", "loop_bandwidth_hz", "pm_deg",
            "csa_out_reset", "loop_bandwidth_reset_hz", "pm_reset_deg")
 NODESET_LINE = re.compile(r"^\.nodeset\b.*\n", re.MULTILINE | re.IGNORECASE)
-FINGER_SUFFIX = re.compile(r"(_\d+)+$")
-DEVICE_LINE = re.compile(r"^x(\S+)\s.*\b(sky130_fd_pr__(?:nfet_01v8|pfet_01v8|cap_mim_m3_1))\b", re.IGNORECASE)
 
 # hand calculation against the bench
 CROSSOVER_TOLERANCE = 0.02        # relative
@@ -79,26 +77,6 @@ def kit_header(title):
     lines = [title, kit.lib_line(KIT, PROCESS), f".param vdd={VDD_V}", f".temp {TEMP_C}"]
     lines += [f".include {path}" for path in cell_netlists()]
     return "\n".join(lines) + "\n"
-
-
-def op_vectors(paths):
-    """ngspice vector of every quantity the hand calculation reads, mapped to (device, quantity)."""
-    vectors = {}
-    for path in paths:
-        for line in path.read_text().splitlines():
-            match = DEVICE_LINE.match(line)
-            if not match:
-                continue
-            device, model = match.group(1).lower(), match.group(2).lower()
-            instance = f"{INSTANCES[path.stem]}.x{device}"
-            if model.endswith("cap_mim_m3_1"):
-                vectors[f"@c.{instance}.c1[capacitance]"] = (device, "capacitance")
-            else:
-                for quantity in QUANTITIES:
-                    vectors[f"@m.{instance}.m{model}[{quantity}]"] = (device, quantity)
-    if not vectors:
-        pytest.fail("no devices found in the cell netlists")
-    return vectors
 
 
 def op_deck(body, vectors):
@@ -162,14 +140,10 @@ def loop_run(tmp_path_factory):
     body = bench_body()
     log = ngspice.run(kit_header("CSA loop bench, tt, against the hand calculation") + body, folder, "loop")
     figures = loopcalc.read_figures(log, FIGURES)
-    vectors = op_vectors(cell_netlists())
+    vectors = calibration.op_vectors(cell_netlists())
     values = loopcalc.read_figures(ngspice.run(op_deck(body, vectors), folder, "op"), tuple(vectors))
     # the netlist has one line per finger; parallel fingers add up
-    op = {}
-    for vector, (device, quantity) in vectors.items():
-        base = FINGER_SUFFIX.sub("", device)
-        quantities = op.setdefault(base, {})
-        quantities[quantity] = quantities.get(quantity, 0.0) + values[vector]
+    op = calibration.fold_fingers(values, vectors)
     return figures, loopcalc.loop_from_op(op, bench_cdet_f(body))
 
 
@@ -214,11 +188,15 @@ def test_hand_comparison_catches_factor_two(loop_run, field, factor):
 
 
 def test_hand_calculation_needs_every_device():
-    op = {"m1a_0": {"gm": 1e-3}}
+    quantities = {quantity: 1e-15 for quantity in QUANTITIES}
+    op = {"cc": {"capacitance": 1e-12}, "cf": {"capacitance": 1e-13}, "m1a_0": dict(quantities)}
     with pytest.raises(loopcalc.LoopCalcError, match="no device m1b"):
         loopcalc.loop_from_op(op, 2e-12)
-    op["m1b_0"] = {"gm": 1e-3}
+    op["m1b_0"] = dict(quantities)
     with pytest.raises(loopcalc.LoopCalcError, match="no gm of m6"):
+        loopcalc.loop_from_op(op, 2e-12)
+    del op["m1b_0"]["capbd"]
+    with pytest.raises(loopcalc.LoopCalcError, match="no capbd of m1b_0"):
         loopcalc.loop_from_op(op, 2e-12)
 
 
@@ -331,14 +309,10 @@ def test_probe_check_catches_mutated_formula(tmp_path, case, mutation):
 
 
 # DC PATH
+# csa_out - in across the bench-only inductor is zero on every design, so this is a test of the bench's
+# wiring only; the agreement with the pulse bench's post-reset level comes with the pulse bench.
 
-def dc_path_window():
-    import tomllib
-    config = tomllib.loads((ROOT / "signoff" / "csa_channel.toml").read_text())
-    row = next((row for row in config.get("spec", []) if row["name"] == "dc_path_offset"), None)
-    if row is None:
-        pytest.fail("signoff/csa_channel.toml has no dc_path_offset row")
-    return row["min"], row["max"]
+DC_PATH_WINDOW_V = (-0.01, 0.01)
 
 
 @pytest.mark.ngspice
@@ -348,7 +322,7 @@ def test_one_teraohm_path_leaves_the_dc_window(tmp_path):
     inductor = re.compile(r"^ldc\s+csa_out\s+in\s+\S+\s*$", re.MULTILINE)
     if not inductor.search(body):
         pytest.fail("benches/loop.sp: cannot find the DC-path inductor ldc")
-    low, high = dc_path_window()
+    low, high = DC_PATH_WINDOW_V
     offsets = {}
     for name, element in (("inductor", None), ("resistor", "rdc csa_out in 1e12")):
         deck = body if element is None else inductor.sub(element, body)

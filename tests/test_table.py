@@ -572,3 +572,29 @@ def test_lookup_throughput(tmp_path):
     elapsed = time.perf_counter() - start
     assert result.shape == (THROUGHPUT_POINTS,) and np.isfinite(result).all()
     print(f"\nlookup_points_per_s = {THROUGHPUT_POINTS / elapsed:.3g}")
+
+
+# CURRENT DENSITY
+
+def test_vgs_for_current_returns_the_grid_vgs(device):
+    l_um, vds = device.axes["l_um"][2], device.axes["vds_v"][-3]
+    vgs = device.axes["vgs_v"][12]
+    id_w = float(device.lookup("id_w", l_um, vgs, vds))
+    assert float(device.vgs_for_current(id_w, l_um, vds)) == pytest.approx(vgs, abs=1e-9)
+
+
+def test_vgs_for_current_between_nodes_reproduces_the_current(device):
+    l_um, vds = device.axes["l_um"][3], device.axes["vds_v"][-2]
+    vgs = 0.5 * (device.axes["vgs_v"][9] + device.axes["vgs_v"][10])
+    id_w = float(device.lookup("id_w", l_um, vgs, vds))
+    found = float(device.vgs_for_current(id_w, l_um, vds))
+    assert float(device.lookup("id_w", l_um, found, vds)) == pytest.approx(id_w, rel=0.02)
+
+
+@pytest.mark.parametrize("scale", [1e-3, 1e3])
+def test_vgs_for_current_outside_the_table_fails(device, scale):
+    l_um, vds = device.axes["l_um"][2], device.axes["vds_v"][-3]
+    column = device.lookup("id_w", l_um, device.axes["vgs_v"], vds)
+    target = column[column > 0][0] * scale if scale < 1 else column[-1] * scale
+    with pytest.raises(TableError, match="lies outside"):
+        device.vgs_for_current(target, l_um, vds)
