@@ -9,9 +9,9 @@ CELLS := csa_amp csa_fb
 LUT_CONFIG := design/luts.toml
 LUTS := build/luts/.built
 
-.PHONY: all venv luts check-luts calibrate sizes check-sizes netlists layout signoff test lock clean
+.PHONY: all venv luts check-luts calibrate plan check-plan netlists layout signoff test lock clean
 
-all: luts check-luts calibrate netlists layout signoff
+all: luts check-luts calibrate plan netlists layout signoff
 
 # ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -25,9 +25,11 @@ venv: $(VENV)/.installed
 # LOOKUP TABLES
 luts: $(LUTS)
 
-$(LUTS): $(LUT_CONFIG) bocage_gmid/lut.py bocage_gmid/table.py $(VENV)/.installed
+$(LUTS): $(LUT_CONFIG) design/switches.toml bocage_gmid/lut.py bocage_gmid/switches.py bocage_gmid/table.py \
+		$(VENV)/.installed
 	$(TOOL) lut --config $(LUT_CONFIG) --out build/luts --work build/luts/work
 	$(TOOL) lut-plots --config $(LUT_CONFIG) --luts build/luts --corner tt
+	$(TOOL) switches --config design/switches.toml --out build/luts --work build/luts/work
 	touch $@
 
 check-luts: luts
@@ -39,13 +41,14 @@ calibrate: venv
 	$(TOOL) calibrate --config design/calibration.toml --luts build/luts --work build/calibration \
 		--report build/reports/calibration.md --csv build/reports/calibration.csv --pending signoff/pending
 
-# SIZES
-sizes: venv
-	$(TOOL) firstcut design/csa_channel.toml --sizes design/sizes.json --work build/firstcut
+# DESIGN PLAN
+# Like the calibration, the plan fails on a missing table instead of rebuilding the tables.
+plan: venv
+	$(TOOL) plan --config design/plan.toml --luts build/luts --out build/plan --sizes design/sizes.json
 
-check-sizes: venv
-	$(TOOL) firstcut design/csa_channel.toml --sizes build/firstcut/sizes.json --work build/firstcut
-	cmp design/sizes.json build/firstcut/sizes.json
+check-plan: venv
+	$(TOOL) plan --config design/plan.toml --luts build/luts --out build/plan --sizes build/plan/sizes.json
+	cmp design/sizes.json build/plan/sizes.json
 
 # VIEWS
 netlists: venv

@@ -208,6 +208,7 @@ def vccs_deck(root, stages, vdd_v, title):
         raise CalibrationError(f"VCCS deck template not found: {path}")
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = environment.from_string(path.read_text())
+    # the high-level model has no mirror; the mirror doublet stays with the transistor netlist
     values = {key: f"{getattr(stages, key):.8g}" for key in STAGE_KEYS + ("cin_f",)}
     body = bench_body(read_bench(root, LOOP_BENCH), stages.cdet_f, keep_nodeset=False)
     return template.render(title=title, vdd_v=f"{vdd_v:g}", grst=f"{1 / (GRST_VOLT_OHM * vdd_v):.8g}",
@@ -242,7 +243,7 @@ def fold_fingers(values, vectors):
 def stages_from_core(core, cdet_f):
     return equations.Stages(gm1_s=core.gm1_s, r1_ohm=1 / core.g1_s, c1_f=core.c1_f, gm2_s=core.gm2_s,
                             r2_ohm=1 / core.g2_s, c2_f=core.c2_f, cc_f=core.cc_f, cf_f=core.cf_f, cdet_f=cdet_f,
-                            cin_f=core.cin_f)
+                            cin_f=core.cin_f, mirror_pole_hz=core.mirror_g_s / core.mirror_c_f / (2 * math.pi))
 
 
 def table_devices(op, sizes, tables):

@@ -1,17 +1,12 @@
 import argparse
 import sys
 
-from . import calibration, firstcut, kit, layout, lut, netlist, ngspice, pending, restore, table
+from . import calibration, kit, plan, layout, lut, netlist, ngspice, pending, restore, switches, table
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bocage-gmid")
     commands = parser.add_subparsers(dest="command", required=True)
-
-    sizes = commands.add_parser("firstcut", help="first-cut sizes from a small .op sweep")
-    sizes.add_argument("design")
-    sizes.add_argument("--sizes", default="design/sizes.json")
-    sizes.add_argument("--work", default="build/firstcut")
 
     cells = commands.add_parser("netlists", help="render cell netlists from the sizes")
     cells.add_argument("--sizes", default="design/sizes.json")
@@ -52,12 +47,21 @@ def main(argv=None):
     calibrated.add_argument("--pending", default="signoff/pending")
     calibrated.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
 
+    ron = commands.add_parser("switches", help="sweep the on-resistance of the lvt switches")
+    ron.add_argument("--config", default="design/switches.toml")
+    ron.add_argument("--out", default="build/luts")
+    ron.add_argument("--work", default="build/luts/work")
+    ron.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+
+    planned = commands.add_parser("plan", help="size the CSA from the tables by the two-knob sweep")
+    planned.add_argument("--config", default="design/plan.toml")
+    planned.add_argument("--luts", default="build/luts")
+    planned.add_argument("--out", default="build/plan")
+    planned.add_argument("--sizes", default="design/sizes.json")
+
     args = parser.parse_args(argv)
     try:
-        if args.command == "firstcut":
-            firstcut.main(args.design, args.sizes, args.work)
-            print(f"wrote {args.sizes}")
-        elif args.command == "netlists":
+        if args.command == "netlists":
             for path in netlist.render_all(args.sizes, args.templates, args.out):
                 print(f"wrote {path}")
         elif args.command == "layout":
@@ -74,13 +78,18 @@ def main(argv=None):
         elif args.command == "check":
             from . import lutcheck
             return lutcheck.main(args.config, args.luts, args.synthetic, args.report, args.pending)
+        elif args.command == "switches":
+            return switches.main(args.config, args.out, args.work, args.jobs)
+        elif args.command == "plan":
+            from . import plan
+            return plan.main(args.config, args.luts, args.out, args.sizes)
         elif args.command == "calibrate":
             from . import calibration
             return calibration.main(args.config, ".", args.luts, args.work, args.report, args.csv, args.pending,
                                     args.jobs)
-    except (firstcut.SizingError, kit.KitError, ngspice.SimulationError, netlist.NetlistError,
+    except (kit.KitError, ngspice.SimulationError, netlist.NetlistError,
             layout.LayoutError, lut.LutError, table.TableError, pending.PendingError, calibration.CalibrationError,
-            restore.RestoreError) as error:
+            restore.RestoreError, plan.PlanError, switches.SwitchError) as error:
         print(f"bocage-gmid {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,19 +1,20 @@
 import math
 from dataclasses import dataclass, field
 
-from scipy.optimize import brentq
+import numpy as np
 from scipy.special import gamma as gamma_function
 
 BOLTZMANN_J_PER_K = 1.380649e-23
 ELECTRON_C = 1.602176634e-19
 KELVIN_OFFSET_K = 273.15
-CROSSOVER_SEARCH_DECADES = 6
+CROSSOVER_BISECTIONS = 200
 
 REFINED_TERMS = (
     "unity-gain frequency of equation (2)",
     "second pole gm2 Cc / (C1 C2 + Cc (C1 + C2)), C2 with the feedback network",
     "Miller zero gm2 / Cc in the right half plane",
     "crossover of the two-pole, one-zero loop gain instead of its gain-bandwidth product",
+    "mirror-load doublet, a pole at gm3/Cm and a zero at twice that (transistor points only)",
 )
 
 
@@ -38,9 +39,12 @@ class Stages:
     cf_f: float
     cdet_f: float
     cin_f: float = 0.0
+    mirror_pole_hz: float = math.inf   # the high-level model has no mirror
 
     def __post_init__(self):
         for name, value in vars(self).items():
+            if name == "mirror_pole_hz" and value == math.inf:
+                continue
             if not math.isfinite(value) or value < 0 or (value == 0 and name != "cin_f"):
                 raise EquationError(f"model parameter {name} = {value!r} must be positive")
 
@@ -71,31 +75,63 @@ def first_order(stages):
 
 
 def refined(stages):
-    """Equations (2) with the terms of REFINED_TERMS."""
+    """Equations (2) with the terms of REFINED_TERMS, reset open."""
     s = stages
-    c2 = s.load_f
-    gain = s.beta * s.gm1_s * s.r1_ohm * s.gm2_s * s.r2_ohm
-    if gain <= 1:
-        raise EquationError(f"loop gain at DC is {gain:.3g}, so the loop never crosses over")
-    tau_dominant = s.r1_ohm * (s.c1_f + s.cc_f * (1 + s.gm2_s * s.r2_ohm)) + s.r2_ohm * (c2 + s.cc_f)
-    wu2 = gain / tau_dominant
+    crossover, margin, wp2, wz = refined_arrays(s.gm1_s, s.r1_ohm, s.c1_f, s.gm2_s, s.r2_ohm, s.c2_f, s.cc_f, s.cf_f,
+                                                s.cdet_f, s.cin_f, mirror=2 * math.pi * s.mirror_pole_hz)
+    if not np.isfinite(crossover):
+        raise EquationError("the loop gain does not fall through 1 (no loop gain at DC, or a zero that cancels "
+                            "the second pole)")
+    return Prediction(fu_hz=float(crossover) / (2 * math.pi), pm_deg=float(margin),
+                      second_pole_hz=float(wp2) / (2 * math.pi), zero_hz=float(wz) / (2 * math.pi),
+                      terms=REFINED_TERMS)
+
+
+def refined_arrays(gm1, r1, c1, gm2, r2, c2, cc, cf, cdet, cin, rrst=None, mirror=math.inf):
+    """Crossover (rad/s), phase margin (deg), second pole and Miller zero (rad/s) of the refined loop, for
+    arrays of parameters. With rrst, the reset is closed: Rrst across Cf gives the feedback factor a zero at
+    1/(Rrst Cf) and a pole at 1/(Rrst Ct), and it is 1 at DC. mirror (rad/s) is the mirror load's pole, whose
+    path carries half the signal, so a zero follows at twice it. NaN where the loop gain never falls through 1."""
+    mirror = np.asarray(mirror, dtype=float)
+    gm1, r1, c1, gm2, r2, c2, cc, cf, cdet, cin = np.broadcast_arrays(
+        *(np.asarray(value, dtype=float) for value in (gm1, r1, c1, gm2, r2, c2, cc, cf, cdet, cin)))
+    total = cf + cdet + cin
+    beta = cf / total
+    load = c2 + cf * (1 - beta)
+    gain = gm1 * r1 * gm2 * r2
+    tau_dominant = r1 * (c1 + cc * (1 + gm2 * r2)) + r2 * (load + cc)
     wp1 = 1 / tau_dominant
-    wp2 = s.gm2_s * s.cc_f / (s.c1_f * c2 + s.cc_f * (s.c1_f + c2))
-    wz = s.gm2_s / s.cc_f
+    wp2 = gm2 * cc / (c1 * load + cc * (c1 + load))
+    wz = gm2 / cc
+    if rrst is None:
+        feedback_zero = feedback_pole = None
+        low_beta = beta
+    else:
+        feedback_zero, feedback_pole = 1 / (rrst * cf), 1 / (rrst * total)
+        low_beta = np.ones_like(beta)
 
-    def excess(log_w):
-        w = math.exp(log_w)
-        magnitude = (gain * math.hypot(1, w / wz)
-                     / (math.hypot(1, w / wp1) * math.hypot(1, w / wp2)))
-        return math.log(magnitude)
+    def log_magnitude(w):
+        value = np.log(gain * np.hypot(1, w / wz) / (np.hypot(1, w / wp1) * np.hypot(1, w / wp2))
+                       * np.hypot(1, w / (2 * mirror)) / np.hypot(1, w / mirror))
+        if feedback_zero is None:
+            return value + np.log(beta)
+        return value + np.log(np.hypot(1, w / feedback_zero) / np.hypot(1, w / feedback_pole))
 
-    low, high = math.log(wp1), math.log(wu2) + CROSSOVER_SEARCH_DECADES * math.log(10)
-    if excess(high) >= 0:
-        raise EquationError("the loop gain stays above 1, the zero cancelling the second pole")
-    wc = math.exp(brentq(excess, low, high, xtol=1e-12))
-    loss = math.atan(wc / wp1) + math.atan(wc / wp2) + math.atan(wc / wz)
-    return Prediction(fu_hz=wc / (2 * math.pi), pm_deg=180 - math.degrees(loss),
-                      second_pole_hz=wp2 / (2 * math.pi), zero_hz=wz / (2 * math.pi), terms=REFINED_TERMS)
+    low = np.log(wp1 * 1e-3)
+    high = np.log(np.maximum.reduce([gain * low_beta * wp1, wp2, wz]) * 1e6)
+    valid = (log_magnitude(np.exp(low)) > 0) & (log_magnitude(np.exp(high)) < 0)
+    for _ in range(CROSSOVER_BISECTIONS):
+        middle = (low + high) / 2
+        above = log_magnitude(np.exp(middle)) > 0
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    wc = np.exp((low + high) / 2)
+    loss = np.arctan(wc / wp1) + np.arctan(wc / wp2) + np.arctan(wc / wz)
+    loss += np.arctan(wc / mirror) - np.arctan(wc / (2 * mirror))
+    if feedback_zero is not None:
+        loss -= np.arctan(wc / feedback_zero) - np.arctan(wc / feedback_pole)
+    margin = 180 - np.degrees(loss)
+    return np.where(valid, wc, np.nan), np.where(valid, margin, np.nan), wp2, wz
 
 
 # NOISE
@@ -110,11 +146,13 @@ def crrc_weight(exponent, tau_s):
     With x = 2 pi f tau the integral is (2 pi tau)^(exponent - 1) times the Mellin integral of
     x^2 / (1 + x^2)^2, which is B(m/2, 2 - m/2) / 2 with m = 3 - exponent: 1/(8 tau) for white noise,
     1/2 for 1/f, tau/8 per (2 pi)^2 for 1/f^2."""
+    exponent = np.asarray(exponent, dtype=float)
     m = 3 - exponent
-    if not 0 < m < 4:
-        raise EquationError(f"the CR-RC integral diverges for a spectrum of f^-{exponent:g}")
+    if not np.all((m > 0) & (m < 4)):
+        raise EquationError(f"the CR-RC integral diverges for a spectrum of f^-{np.max(exponent):g}")
     mellin = gamma_function(m / 2) * gamma_function(2 - m / 2) / 2
-    return (2 * math.pi * tau_s) ** (exponent - 1) * mellin
+    weight = (2 * math.pi * tau_s) ** (exponent - 1) * mellin
+    return float(weight) if weight.ndim == 0 else weight
 
 
 @dataclass(frozen=True)

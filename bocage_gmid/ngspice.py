@@ -73,5 +73,6 @@ def read_raw(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"raw file not written: {path}")
-    raw = RawRead(str(path), verbose=False)
+    # all traces in one pass: read one at a time, spicelib reads the whole data block again for each
+    raw = RawRead(str(path), traces_to_read="*", verbose=False)
     return {name.lower(): raw.get_trace(name).get_wave(0) for name in raw.get_trace_names()}

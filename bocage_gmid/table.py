@@ -304,6 +304,12 @@ def write_table(path, axes, data, noise, noise_vsb_v, meta):
     full = dict(meta, format=FORMAT, units=UNITS)
     arrays["meta"] = np.array(json.dumps(full, sort_keys=True))
     _validate(arrays, full, path)
+    return save_atomic(path, arrays)
+
+
+def save_atomic(path, arrays):
+    """Write a compressed npz beside path and rename it, so that an interrupted write leaves no partial file."""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:

@@ -19,7 +19,7 @@ First review
      - With a falling CSA output the second stage leaves saturation above about 43 fC at ss and 17 fC at the slow-cold crossing, because the reset level equals ``vref_csa`` and a PMOS pair leaves no room below it.
      - high
      - The channel reads negative charge, so ``csa_out`` rises from a low reset level. The inverting shaper uses an NMOS pair at a high baseline. ``vref_csa`` follows a replica of the input device, and the plan checks the headroom window at every corner and crossing with Cf at cap low.
-     - ``csa_amp`` already sits at the low reset level (the loop bench prints ``csa_out``). The plan's unit test 10 mV past the window, the pulse bench printing the lowest and highest ``csa_out`` at ss and the slow-cold crossing run come with the design plan and the pulse bench. Open.
+     - ``csa_amp`` already sits at the low reset level (the loop bench prints ``csa_out``). ``tests/test_plan.py`` drops a point 10 mV past each bound of the window. The pulse bench printing the lowest and highest ``csa_out`` at ss and the slow-cold crossing run come with the pulse bench. Open for those parts.
    * - 2
      - A 1 TΩ bench resistor does not set the operating point, because gmin and the reset switch's leakage offset ``csa_out`` by 0.7 V to 2 V through it.
      - high
@@ -49,7 +49,7 @@ First review
      - The headroom check used ss at 100 °C, where the pfet threshold is about 0.2 V lower than at -40 °C, and the tables did not reach the crossings.
      - high
      - Tables are also built for ss at -40 °C and ff at 100 °C. A step that names a corner without a table fails and names it.
-     - CI builds the nfet_01v8 and pfet_01v8 tables at ss -40 °C and ff 100 °C with the CI corners. ``tests/test_lut_sweep.py`` loads the ss -40 °C table from a folder that holds only tt, which must fail naming the device and the corner. The plan's own test with that table missing comes with the design plan, and the crossing runs of the pulse and noise benches come with those benches. Open for those parts.
+     - CI builds the nfet_01v8 and pfet_01v8 tables at ss -40 °C and ff 100 °C with the CI corners. ``tests/test_lut_sweep.py`` loads the ss -40 °C table from a folder that holds only tt, which must fail naming the device and the corner. ``tests/test_plan.py`` runs the plan without the ss -40 °C table, which must fail naming the corner. The crossing runs of the pulse and noise benches come with those benches. Open for those parts.
    * - 8
      - The reset switch rule ignored body effect and cold. At ss and -40 °C the switch runs in weak inversion and a hold derived at 100 °C covers a third of the discharge.
      - medium
@@ -124,7 +124,7 @@ The plan was revised to answer the second set of cases and reviewed once more ag
      - A vss-referred ``vref_csa`` of I·R in xhigh_po spreads about 1.9:1 over the resistor corner and the model card's temperature factor, which ngspice does not apply. A nominal 0.30 V is 0.41 V at slow, cold and resistors high, where the window's top is 0.24 V to 0.35 V.
      - high
      - The window check carries the whole spread of the reference, with the temperature factor applied by hand. The crossing study adds slow, cold and resistors high, and the window limits the pair's L.
-     - A plan unit test with a reference whose spread is 10 mV past the window at that crossing, and the crossing run. Comes with the design plan and the reference. Open.
+     - ``tests/test_plan.py`` drops a reference whose spread is 10 mV past the window at ss, -40 °C with resistors high, and the plan carries that spread at every corner. The crossing run comes with the reference. Open for that part.
    * - R3
      - The sequencer had no reset, so its power-up state was undefined, and the first idle reset can land on the reset bench's first hit.
      - medium

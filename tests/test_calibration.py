@@ -93,7 +93,7 @@ def test_first_order_equations_by_hand():
 
 def test_refined_fails_without_loop_gain():
     weak = dataclasses.replace(HAND, gm1_s=1e-9)
-    with pytest.raises(equations.EquationError, match="never crosses over"):
+    with pytest.raises(equations.EquationError, match="does not fall through 1"):
         equations.refined(weak)
 
 
@@ -408,3 +408,25 @@ def test_device_contributions_fail_when_a_source_is_missed():
 def test_device_contributions_fail_without_axis():
     with pytest.raises(calibration.CalibrationError, match="no frequency axis"):
         calibration.device_contributions({"onoise_spectrum": np.ones(3)}, 1e-3, 1e-15)
+
+
+def test_closed_reset_costs_the_feedback_zero_by_hand():
+    # with Rrst across Cf the feedback factor gains a zero at 1/(Rrst Cf) and a pole at 1/(Rrst Ct)
+    rrst = 1e6
+    _, open_margin, _, _ = equations.refined_arrays(*dataclasses.astuple(HAND))
+    wc, closed_margin, _, _ = equations.refined_arrays(*dataclasses.astuple(HAND), rrst=rrst)
+    total = HAND.cf_f + HAND.cdet_f + HAND.cin_f
+    lead = math.degrees(math.atan(wc * rrst * HAND.cf_f) - math.atan(wc * rrst * total))
+    assert lead < -10
+    assert closed_margin == pytest.approx(open_margin + lead, abs=2.0)
+
+
+def test_refined_arrays_match_the_scalar_form():
+    scaled = [dataclasses.replace(HAND, cc_f=HAND.cc_f * factor) for factor in (0.3, 1.0, 3.0)]
+    columns = [np.array([getattr(stages, name) for stages in scaled]) for name in
+               ("gm1_s", "r1_ohm", "c1_f", "gm2_s", "r2_ohm", "c2_f", "cc_f", "cf_f", "cdet_f", "cin_f")]
+    wc, margin, _, _ = equations.refined_arrays(*columns)
+    for index, stages in enumerate(scaled):
+        prediction = equations.refined(stages)
+        assert wc[index] / (2 * math.pi) == pytest.approx(prediction.fu_hz, rel=1e-9)
+        assert margin[index] == pytest.approx(prediction.pm_deg, abs=1e-9)

@@ -2,7 +2,7 @@
 
 The charge-sensitive amplifier is built from two cells. `csa_amp` is a two-stage Miller OTA: a pfet_01v8 input pair at L = 0.5 µm and gm/ID = 15 S/A (70 µA per side), an nfet_01v8 mirror load, an nfet_01v8 common-source second stage (40 µA) with a pfet_01v8 current-source load, and a MiM compensation capacitor Cc of about 1.4 pF from the first-stage output to the output. A 2 µA reference current at `ibias` is mirrored five times into a pfet diode, which biases the tail (14 times) and the second-stage load (4 times). The input pair sits in its own n-well tied to its common source, so it has no body effect, inside a closed n-tap guard ring, in one common-centroid row A B B A. `csa_fb` holds the feedback capacitor Cf (about 100 fF of cap_mim_m3_1, top plate on `in`) and the reset path across it: about 1 MΩ of res_xhigh_po in seven series segments from `in`, then an nfet_01v8 switch to `out`. The switch sits on the output side so that most of its channel charge goes to the driven output when it opens.
 
-The sizes are first-cut sizes. `make sizes` probes each matched group of devices with one ngspice .dc sweep at its own L and finger width, finds the bias for the chosen gm/ID and writes the widths and finger counts to `design/sizes.json`. Cc follows from a loop bandwidth of 5 MHz with β = Cf/(Cf + Cdet + Cgg of one input side). The design plan will replace these choices.
+The sizes come from the design plan (`doc/plan.md`). `make plan` writes the finger counts, lengths and Cc to `design/sizes.json`, every transistor of `csa_amp` drawn with the 5 µm finger of the lookup tables. The figures below were measured on the first-cut sizes that the plan replaced, and are kept until they are measured again.
 
 ## Ports
 
