@@ -1,6 +1,7 @@
 CSA noise bench, reset open, with a noiseless CR-RC weighting at tau = 1 us
 
-.param cdet=2p vref_csa=0.4 qinj=2f
+* vref_csa at the design plan's nominal (estimates.vref_csa_v in design/sizes.json)
+.param cdet=2p vref_csa=0.19 qinj=2f
 .csparam qinj={qinj}
 
 * DEVICE UNDER TEST

@@ -1,6 +1,7 @@
 CSA feedback loop, Tian probe at the joint between csa_amp and csa_fb
 
-.param cdet=2p vref_csa=0.4
+* vref_csa at the design plan's nominal (estimates.vref_csa_v in design/sizes.json)
+.param cdet=2p vref_csa=0.19
 
 * DEVICE UNDER TEST
 xamp in vref_csa amp_out ibias vdd vss csa_amp

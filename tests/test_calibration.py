@@ -413,12 +413,24 @@ def test_device_contributions_fail_without_axis():
 def test_closed_reset_costs_the_feedback_zero_by_hand():
     # with Rrst across Cf the feedback factor gains a zero at 1/(Rrst Cf) and a pole at 1/(Rrst Ct)
     rrst = 1e6
-    _, open_margin, _, _ = equations.refined_arrays(*dataclasses.astuple(HAND))
-    wc, closed_margin, _, _ = equations.refined_arrays(*dataclasses.astuple(HAND), rrst=rrst)
+    model = dataclasses.astuple(HAND)[:10]     # the high-level model, no mirror
+    _, open_margin, _, _ = equations.refined_arrays(*model)
+    wc, closed_margin, _, _ = equations.refined_arrays(*model, rrst=rrst)
     total = HAND.cf_f + HAND.cdet_f + HAND.cin_f
     lead = math.degrees(math.atan(wc * rrst * HAND.cf_f) - math.atan(wc * rrst * total))
     assert lead < -10
     assert closed_margin == pytest.approx(open_margin + lead, abs=2.0)
+
+
+def test_mirror_doublet_by_hand():
+    # a pole at the mirror and a zero at twice it cost atan(w/wm) - atan(w/2wm) at the crossover
+    mirror_hz = 20e6
+    with_mirror = dataclasses.replace(HAND, mirror_pole_hz=mirror_hz)
+    plain, doublet = equations.refined(HAND), equations.refined(with_mirror)
+    w = doublet.fu_hz
+    cost = math.degrees(math.atan(w / mirror_hz) - math.atan(w / (2 * mirror_hz)))
+    assert cost > 1
+    assert plain.pm_deg - doublet.pm_deg == pytest.approx(cost, abs=0.3)
 
 
 def test_refined_arrays_match_the_scalar_form():

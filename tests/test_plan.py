@@ -184,3 +184,14 @@ def test_plan_prediction_against_the_resized_csa(tmp_path):
           f"PM planned {estimates['pm_deg']:.1f} deg, simulated {result.simulated_pm_deg:.1f} deg")
     assert abs(estimates["enc_csa_2pf_e"] / result.enc_simulated_e - 1) <= PREDICTION_ENC_RELATIVE
     assert abs(estimates["pm_deg"] - result.simulated_pm_deg) <= PREDICTION_PM_DEG
+
+
+@pytest.mark.parametrize("bench", ["loop.sp", "enc.sp"])
+def test_benches_hold_vref_csa_at_the_plans_nominal(bench):
+    import re
+    text = (ROOT / "benches" / bench).read_text()
+    match = re.search(r"^\.param\b.*\bvref_csa=([0-9.]+)", text, re.MULTILINE)
+    if not match:
+        pytest.fail(f"benches/{bench} sets no vref_csa")
+    nominal = json.loads(SIZES.read_text())["estimates"]["vref_csa_v"]
+    assert abs(float(match.group(1)) - nominal) <= 0.01

@@ -14,11 +14,12 @@ Equations (1) are ωu = β·gm1/Cc, ωp2 = gm2/C2 and PM = 90° - atan(ωu/ωp2)
 The refined set carries:
 
 - ωu of equation (2), β·gm1·R1·gm2·R2 / (R1·(C1 + Cc·(1 + gm2·R2)) + R2·(C2 + Cc)), whose denominator is also the dominant time constant.
-- the second pole gm2·Cc / (C1·C2 + Cc·(C1 + C2)), the pole split of the same denominator. The second-pole expression as printed in our copy of the reference reads gm2/C1 · 1/(1 + (C2 + Cc)/C1), which is gm2/(C1 + C2 + Cc). It does not reduce to gm2/C2 for a small C1, and at our design point it gives 39 MHz against 281 MHz for the pole split, so it is not used.
-- the Miller zero gm2/Cc in the right half plane. It costs 6.2° at the design point, the largest term after the second pole.
-- the crossover of the two-pole, one-zero loop gain in place of its gain-bandwidth product, and the phase of all three terms at that crossover. With the gain-bandwidth product alone, fu is 7 % to 8 % low at the points of least margin (low_second_stage and vccs_low_gm2), because the Miller zero lifts the gain near the crossover.
+- the second pole gm2·Cc / (C1·C2 + Cc·(C1 + C2)), the pole split of the same denominator. The second-pole expression as printed in our copy of the reference reads gm2/C1 · 1/(1 + (C2 + Cc)/C1), which is gm2/(C1 + C2 + Cc). It does not reduce to gm2/C2 for a small C1, and at the first-cut design point it gave 39 MHz against 281 MHz for the pole split, so it is not used.
+- the Miller zero gm2/Cc in the right half plane. It cost 6.2° at the first-cut design point, the largest term after the second pole there.
+- the crossover of the two-pole, one-zero loop gain in place of its gain-bandwidth product, and the phase of all three terms at that crossover. With the gain-bandwidth product alone, fu was 7 % to 8 % low at the points of least margin on the first-cut sizes, because the Miller zero lifts the gain near the crossover.
+- for transistor points, the mirror load's doublet, a pole at gm3/Cm and a zero at twice that. The planned load (L = 2 µm, 37 fingers a side) puts the pole near 54 MHz. Without the doublet small_cc, whose crossover is near 29 MHz, missed by 11.8°.
 
-The mirror doublet and the pair's gate-drain zero are left out. By the loop hand calculation of `tests/test_loop_bench.py` (mirror pole near 520 MHz, pair zero near 1.6 GHz) they cost about 0.4° at the design point and about 3° at small_cc, whose crossover is near 36 MHz, where the refined set is 2.3° high.
+The pair's gate-drain zero is left out. It sits near 1.6 GHz on the first-cut sizes.
 
 ## Points
 
@@ -28,28 +29,28 @@ The mirror doublet and the pair's gate-drain zero are left out. By the loop hand
 |---|---|---|
 | design_2p, design_5p | transistor | none, Cdet 2 pF and 5 pF (ENC at both) |
 | small_cc | transistor | Cc cut to an eighth |
-| low_second_stage | transistor | second stage at 10 µA instead of 40 µA |
-| half_second_stage | transistor | second stage at 20 µA |
-| wide_second_stage | transistor | second-stage input four times as wide at the same current, more C1 |
+| half_cc | transistor | Cc cut to a half |
+| low_second_stage | transistor | second stage at a third of its current, one finger each |
+| wide_second_stage | transistor | second-stage input about three times as wide at the same current, more C1 |
 | vccs_design_2p, vccs_design_5p | VCCS | the design point's parameters, rounded from its operating point |
 | vccs_small_cc | VCCS | Cc cut to an eighth |
 | vccs_low_gm2 | VCCS | second stage at a quarter of its current |
-| vccs_large_c1 | VCCS | C1 of 0.6 pF |
+| vccs_large_c1 | VCCS | three times C1 |
 
 ## Table I of our design point
 
-From the `make calibrate` run of 25 December 2026 on the first-cut sizes (tt, 27 °C, 1.8 V, Cdet 2 pF, 11 points in 17 s on 8 cores).
+From the `make calibrate` run of 25 December 2026 on the sizes of the design plan (tt, 27 °C, 1.8 V, `vref_csa` at the plan's 0.19 V, Cdet 2 pF, 11 points in 13 s on 8 cores).
 
 | | Calculated using (1) | Calculated using (2) | (2) from the tables | VCCS simulation | Transistor simulation |
 |---|---|---|---|---|---|
-| fu (MHz) | 5.130 | 4.859 | 4.921 | 4.864 | 4.793 |
-| PM (deg) | 89.4 | 83.2 | 82.8 | 83.2 | 82.8 |
+| fu (MHz) | 4.900 | 4.504 | 4.514 | 4.519 | 4.478 |
+| PM (deg) | 89.2 | 73.0 | 72.2 | 75.4 | 73.0 |
 
-As in the reference, (1) predicts a margin several degrees too high, and (2) lands within half a degree of the simulation.
+As in the reference, (1) predicts a margin far too high (here by 16.2°), and (2) lands on the simulation. The VCCS column has no mirror doublet, so it sits 2.4° above the transistor netlist.
 
 ## Results
 
-Every point of the same run passes. The largest errors of the refined set against its own simulation are +2.2 % on fu (wide_second_stage) and +2.3° on PM (small_cc, 75.4° against 73.1°). The separating points differ between (1) and (2) by 10.0° (small_cc), 23.4° (low_second_stage) and 12.2° (half_second_stage) for the transistor netlist, and by 10.2°, 23.4° and 8.6° for the VCCS model. The planted fault `tests/faults/first_order_pm.patch`, which swaps in the first-order margin, makes small_cc miss by 12.4° and is caught in the fault stage of `signoff run`.
+Every point of the same run passes. The largest errors of the refined set against its own simulation are -3.3 % on fu (small_cc) and -2.7° on PM (vccs_low_gm2, 36.5° against 39.3°). Every point at Cdet 2 pF differs between (1) and (2) by 8° or more (from 14.1° at vccs_design_2p to 51.5° at low_second_stage); at 5 pF they differ by 6.4° (transistor) and 5.5° (VCCS). The planted fault `tests/faults/first_order_pm.patch`, which swaps in the first-order margin, makes small_cc miss by 41.5° (84.6° against 43.1°) and is caught in the fault stage of `signoff run`. On the first-cut sizes, before the plan, the same set passed as well, with Table I at 89.4°, 83.2° and 82.8° for (1), (2) and the transistor netlist.
 
 ## ENC
 
@@ -58,18 +59,18 @@ The ENC equation takes gm, the thermal noise (gamma) and the flicker PSD at 1 Hz
 - input pair and mirror load: each drain current PSD times (Ct/gm1)², with Ct = Cdet + Cin + Cf + the xhigh_po capacitance at `in`.
 - tail: the tail current moves the pair's common source by i/(gm1a + gm1b), and the gate-source and gate-well capacitance of the pair's side at `in` turns that into charge. The bias mirrors (m10, m9, m8) reach the tail through their mirror ratios. This term does not grow with Cdet.
 - Rrst: with the reset open, the Rrst ladder is open at the switch, and its noise current into the held input is 4kT·ω²·ΣR·C², a white charge PSD.
-- the second stage (m6, m7) and the off switch are not carried. The .noise run gives them 6 e- and 2 e- at 2 pF.
+- the second stage (m6, m7) and the off switch are not carried here (the plan carries the second stage up to the loop bandwidth).
 
 The bench `benches/enc.sp` runs `csa_amp` and `csa_fb` with the reset open, the 1 GH DC path, a noiseless CR-RC of ideal buffers and `noisy=0` resistors, and a 2 fC injection for the gain. It includes `benches/xhigh_po_noise.spice` before the kit's library to restore the body noise of every xhigh_po segment and fails unless every segment shows its restoring resistor.
 
 | Point | Equation (e-) | .noise (e-) | Difference |
 |---|---|---|---|
-| design_2p | 345.3 | 348.6 | -1.0 % |
-| design_5p | 766.5 | 763.5 | +0.4 % |
+| design_2p | 191.8 | 189.8 | +1.0 % |
+| design_5p | 405.4 | 390.5 | +3.8 % |
 
-Per device, from the same run at Cdet 2 pF (.noise against equation, e-): m3a 222.1 against 221.8, m3b 228.3 against 222.0, m8 102.1 against 102.5, m1a 65.3 against 62.0, m1b 57.1 against 62.0, m9 45.8 against 45.7, m10 19.8 against 20.1, m5 6.0 against 5.3, Rrst 2.2 against 2.2.
+Per device, from the same run at Cdet 2 pF (.noise against equation, e-): m3a 106.1 against 107.6, m3b 107.9 against 107.6, m8 71.3 against 73.6, m1a 60.9 against 56.9, m1b 51.7 against 56.9, m9 33.1 against 32.9, m10 24.8 against 24.7, m5 6.6 against 6.0, Rrst 2.2 against 2.2. The second stage gives 4.1 e- (m6) and 2.2 e- (m7) in .noise.
 
-The first-cut CSA is over the 300 e- limit. The mirror load's flicker noise gives about 310 e- of the 349 e-, and the 2 µA bias diode m8 reaches the tail with a current gain of 70 and adds about 100 e-. Both are for the design plan to size (a longer, wider load with a low gm3/gm1, and a filtered tail bias).
+On the first-cut sizes, with `vref_csa` at 0.4 V, the same bench gave 348.6 e- at 2 pF against 345.3 e- from the equation. The mirror load's flicker noise was about 310 e- of that, and the 2 µA bias diode m8, which reaches the tail with a current gain of 70, about 100 e-. The design plan sized the load for its flicker noise (`doc/plan.md`). The bias chain still gives about 80 e-, because the tail-gate filter is not built yet.
 
 ## Hazards
 

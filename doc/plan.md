@@ -27,20 +27,20 @@ From the `make plan` run of 25 December 2026 (sweep 34.5 s, forward evaluation o
 | pair current per side, second stage | 83.3 µA, 13.3 µA (180 µA in all) | |
 | bias mirrors | 12 µA (m10 and m9 at 10 µA, m8 at 2 µA) | |
 | Cc | 1.712 pF | |
-| PM, reset open, tt | 71.4° | 72.5° (loop bench, `make calibrate`) |
-| PM, reset closed | 53.0° | 51.7° to 52.7° at tt, ss and ff (`signoff run`) |
-| ENC of the CSA at 2 pF | 191.3 e- | 189.7 e- (`benches/enc.sp`, `make calibrate`) |
-| ENC of the CSA at 5 pF | 405.0 e- | 391.2 e- (the same run) |
+| PM, reset open | 71.4° | 73.0° at tt (`make calibrate`); 69.6° to 72.3° at tt, ss and ff and at least 70.9° over the tt mismatch samples (`signoff run`) |
+| PM, reset closed | 53.0° | 51.9° to 53.1° at tt, ss and ff (`signoff run`) |
+| ENC of the CSA at 2 pF | 191.3 e- | 189.8 e- (`benches/enc.sp`, `make calibrate`) |
+| ENC of the CSA at 5 pF | 405.0 e- | 390.5 e- (the same run) |
 | ENC with reference filter and shaper, 2 pF / 5 pF | 202.9 / 420.3 e- | not built |
-| nominal `vref_csa` | 0.19 V | |
+| nominal `vref_csa` | 0.19 V | the loop and noise benches run at 0.19 V |
 
-The first-cut CSA had 348.6 e- at 2 pF in the same bench. The plan's load (L = 2 µm, 37 fingers per side) cuts the load's flicker noise from about 310 e- to about 150 e-, and the bias chain through the tail still gives about 80 e- (m8, m9 and m10), because the architecture's RC filter on the tail gate is not built yet.
+The first-cut CSA had 348.6 e- at 2 pF in the same bench (with `vref_csa` at 0.4 V). The plan's load (L = 2 µm, 37 fingers per side) cuts the load's flicker noise from about 310 e- to about 150 e-, and the bias chain through the tail still gives about 80 e- (m8, m9 and m10), because the architecture's RC filter on the tail gate is not built yet.
 
 Of the 168 knob points, 75 pass every check, 75 cannot meet the margins within the budget (high gm/ID at long L, where the pair is large), and 18 have an empty window (low gm/ID, where the pair's VSG is high, at tt or ff). The forward evaluation draws L and gm/ID of the pair, the load and the tail group and both branch currents from seed 20261225. 43,070 of its 10⁵ points meet both margins, 29,963 of those fit the budget, and the least ENC among them is 170.7 e- with the reference and shaper terms, below the plan's 202.9 e-, because the forward draws also move the tail group's gm/ID and L, which the sweep holds at 12 S/A and 1 µm.
 
 ## Open points
 
-- The benches hold `vref_csa` at 0.4 V, while the plan's nominal is 0.19 V. The reference cell comes later.
+- `vref_csa` is still a port. The benches hold it at the plan's nominal, and a test keeps the two within 10 mV. The reference cell and its spread in simulation come later.
 - The plan evaluates the margins at tt only. `signoff run` measures them at tt, ss and ff and they pass there.
 - The design target of 150 e- at ss is not met at tt yet (202.9 e- with the planned shaper and reference). The 300 e- limit is met by the prediction.
 - The window check uses the table's vdsat as the saturation edge, which is conservative in weak inversion.
