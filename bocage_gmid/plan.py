@@ -676,9 +676,12 @@ def plot_sweep(config, rows, chosen, path):
     figure, axes = plt.subplots(figsize=(7, 5))
     contour = axes.contourf(gm_ids, lengths, enc, levels=20, cmap="viridis")
     figure.colorbar(contour, label="ENC at 2 pF (e-)")
-    dropped = [(row["gm_id"], row["l_um"]) for row in rows if row["reason"]]
+    over = [(row["gm_id"], row["l_um"]) for row in rows if row["reason"].startswith("phase margin")]
+    if over:
+        axes.plot(*zip(*over), "o", color="grey", markersize=4, label="margins not met within the budget")
+    dropped = [(row["gm_id"], row["l_um"]) for row in rows if row["reason"] and not row["reason"].startswith("phase")]
     if dropped:
-        axes.plot(*zip(*dropped), "x", color="grey", markersize=4, label="dropped by a check")
+        axes.plot(*zip(*dropped), "x", color="black", markersize=4, label="dropped by the window or the switch")
     axes.plot(rows[chosen]["gm_id"], rows[chosen]["l_um"], "r*", markersize=14, label="chosen point")
     axes.set_yscale("log")
     axes.set_xlabel("pair gm/ID (S/A)")

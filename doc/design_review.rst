@@ -44,7 +44,7 @@ First review
      - The reference ``vref_csa`` (about 220 e- at tt) and the shaper resistors (about 105 e-) are left out of the noise budget, which then exceeds 300 e- at ss.
      - high
      - An RC filter at the reference gate with R·C² ≥ 1.7·10⁻¹⁵ Ω·F², and Rs and Rf scaled down by four. The plan's ENC equation carries every source.
-     - The noise bench at ss with per-device contributions and the ENC calibration case. Comes with the reference, the shaper and the noise bench. Open.
+     - ``make calibrate`` holds the ENC equation against .noise of the CSA at Cdet 2 pF and 5 pF with per-device contributions, within 20 % (+1.0 % and +3.8 % in its run on the planned sizes), and the design plan carries every term, the reference filter and the shaper resistors at the plan's values. The noise bench at ss with per-device contributions comes with the reference, the shaper and the channel's noise bench. Open for that part.
    * - 7
      - The headroom check used ss at 100 °C, where the pfet threshold is about 0.2 V lower than at -40 °C, and the tables did not reach the crossings.
      - high

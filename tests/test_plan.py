@@ -69,6 +69,15 @@ def test_pm_filter_edges(config, open_offset, closed_offset, met):
     assert bool(plan.pm_met(config, result)) is met
 
 
+@pytest.mark.parametrize("open_deg, closed_deg, met", [
+    (60.01, 45.01, True), (59.99, 45.01, False), (60.01, 44.99, False)])
+def test_pm_filter_at_the_limits_without_design_margin(config, open_deg, closed_deg, met):
+    bare = copy.deepcopy(config)
+    bare["loop"]["pm_margin_deg"] = 0.0
+    result = {"pm_open_deg": np.array(open_deg), "pm_closed_deg": np.array(closed_deg)}
+    assert bool(plan.pm_met(bare, result)) is met
+
+
 # WINDOW
 
 def window_case(config, top=0.40, floor=0.10, upper=0.90, corner="tt", temp=27.0):

@@ -77,3 +77,4 @@ On the first-cut sizes, with `vref_csa` at 0.4 V, the same bench gave 348.6 e- a
 - The calibration runs at tt only. The tables of every corner exist, and the plan evaluates its points at all of them.
 - The cell templates write no drain and source areas, so the schematic netlists carry almost no junction capacitance while the tables do. The effect on C1 and C2 shows as the small gap between the op-data and table columns.
 - ngspice applies no temperature coefficient to the xhigh_po body, so neither the benches nor the restored noise follow the resistor's drift with temperature.
+- The restoring resistor of `benches/xhigh_po_noise.spice` sits across the whole segment, heads included, so it overstates the noise by about Rhead/Rbody (+0.16 % in V/√Hz for a 19.39 µm segment of 0p35). It carries the nominal body value, so a Monte Carlo noise run restores the nominal noise. An `m=` on an xhigh_po instance is a fatal error with the wrapper, which the project's netlists never write.

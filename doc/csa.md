@@ -1,15 +1,15 @@
 # CSA amplifier and feedback cell
 
-The charge-sensitive amplifier is built from two cells. `csa_amp` is a two-stage Miller OTA: a pfet_01v8 input pair at L = 0.5 µm and gm/ID = 15 S/A (70 µA per side), an nfet_01v8 mirror load, an nfet_01v8 common-source second stage (40 µA) with a pfet_01v8 current-source load, and a MiM compensation capacitor Cc of about 1.4 pF from the first-stage output to the output. A 2 µA reference current at `ibias` is mirrored five times into a pfet diode, which biases the tail (14 times) and the second-stage load (4 times). The input pair sits in its own n-well tied to its common source, so it has no body effect, inside a closed n-tap guard ring, in one common-centroid row A B B A. `csa_fb` holds the feedback capacitor Cf (about 100 fF of cap_mim_m3_1, top plate on `in`) and the reset path across it: about 1 MΩ of res_xhigh_po in seven series segments from `in`, then an nfet_01v8 switch to `out`. The switch sits on the output side so that most of its channel charge goes to the driven output when it opens.
+The charge-sensitive amplifier is built from two cells. `csa_amp` is a two-stage Miller OTA: a pfet_01v8 input pair at L = 0.5 µm and gm/ID = 15 S/A (83.3 µA per side), an nfet_01v8 mirror load at L = 2 µm, an nfet_01v8 common-source second stage (13.3 µA) with a pfet_01v8 current-source load, and a MiM compensation capacitor Cc of about 1.7 pF from the first-stage output to the output. A 2 µA reference current at `ibias` is mirrored five times into a pfet diode at 10 µA, which biases the tail (50 fingers against 3) and the second-stage load (4 against 3). The input pair sits in its own n-well tied to its common source, so it has no body effect, inside a closed n-tap guard ring, in one common-centroid row A B B A. `csa_fb` holds the feedback capacitor Cf (about 100 fF of cap_mim_m3_1, top plate on `in`) and the reset path across it: about 1 MΩ of res_xhigh_po in seven series segments from `in`, then an nfet_01v8 switch to `out`. The switch sits on the output side so that most of its channel charge goes to the driven output when it opens.
 
-The sizes come from the design plan (`doc/plan.md`). `make plan` writes the finger counts, lengths and Cc to `design/sizes.json`, every transistor of `csa_amp` drawn with the 5 µm finger of the lookup tables. The figures below were measured on the first-cut sizes that the plan replaced, and are kept until they are measured again.
+The sizes come from the design plan (`doc/plan.md`). `make plan` writes the finger counts, lengths and Cc to `design/sizes.json`, every transistor of `csa_amp` drawn with the 5 µm finger of the lookup tables. Every transistor of `csa_amp` is drawn with the tables' 5 µm finger.
 
 ## Ports
 
 | Cell | Port | Direction | Description |
 |---|---|---|---|
 | csa_amp | in | analog in | inverting input, the detector node |
-| csa_amp | vref_csa | analog in | non-inverting input, the reset level (0.4 V from the bench in this release) |
+| csa_amp | vref_csa | analog in | non-inverting input, the reset level (0.19 V, the plan's nominal, from the bench in this release) |
 | csa_amp | out | analog out | amplifier output, `csa_out` in the channel |
 | csa_amp | ibias | analog in | 2 µA reference current into the cell |
 | csa_amp | vdd, vss | supply | 1.8 V nominal and ground |
@@ -20,30 +20,32 @@ The sizes come from the design plan (`doc/plan.md`). `make plan` writes the fing
 
 ## Results
 
-All figures below are from `signoff run signoff/csa_channel.toml` on the extracted layouts, run on 2026-12-25 in this repository. The loop bench closes the DC loop through the bench-only 1 GH inductor and measures the loop gain with a Tian probe between the `csa_amp` output and `csa_fb`.
+All figures below are from `signoff run signoff/csa_channel.toml` on the extracted layouts of the planned sizes, in the CI run of 25 December 2026 on a clean clone of commit 5b7f791. The loop bench closes the DC loop through the bench-only 1 GH inductor and measures the loop gain with a Tian probe between the `csa_amp` output and `csa_fb`.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Phase margin, reset open (deg) | 81.92 | 81.29 | 82.58 | at least 60 |
-| Phase margin, reset open, 40 mismatch samples at tt (deg) | 81.72 to 82.11 | | | at least 60 |
-| Loop crossover, reset open (MHz) | 4.75 | 4.02 | 5.76 | |
-| Phase margin, reset closed (deg) | 65.15 | 66.10 | 64.09 | goal: at least 45 |
-| `csa_out` at the operating point (V) | 0.4001 | 0.4002 | 0.4001 | |
-| Phase margin with Cc removed, 40 samples at tt (deg) | -2.74 to -2.14 | | | fault must fail 60 |
+| Phase margin, reset open (deg) | 71.20 | 69.65 | 72.27 | at least 60 |
+| Phase margin, reset open, 40 mismatch samples at tt (deg) | 70.94 to 71.63 | | | at least 60 |
+| Loop crossover, reset open (MHz) | 4.40 | 3.74 | 5.29 | |
+| Phase margin, reset closed (deg) | 52.82 | 53.06 | 51.85 | goal: at least 45 |
+| `csa_out` at the operating point (V) | 0.1901 | 0.1901 | 0.1901 | |
+| Phase margin with Cc removed, 40 samples at tt (deg) | -2.78 to -1.00 | | | fault must fail 60 |
 
 | Cell | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|
-| csa_amp | 2641.8 | 389.2 |
+| csa_amp | 8175.5 | 676.2 |
 | csa_fb | 328.6 | 17.5 |
 
-The phase margin at tt was compared with a hand calculation from the operating point by `tests/test_loop_bench.py` on the schematic netlists: the hand crossover is 4.803 MHz against 4.784 MHz from the bench, and the hand phase margin 82.90° against 82.80°. The same test shows that a factor of 2 in gm1, Cc, β or the second pole moves one of the two comparisons past its tolerance (2 % on the crossover, 5 % on 90° minus the phase margin). The probe itself is checked against ideal stand-in cells whose loop gain is known in closed form.
+The first-cut sizes, which the plan replaced, had 81.3° to 82.6° with the reset open and 64.1° to 66.1° with it closed, and `csa_amp` took 2641.8 µm². The plan trades margin for noise: its ENC at 2 pF is 189.8 e- in `benches/enc.sp` against 348.6 e- for the first cut (`doc/calibration.md`).
+
+The phase margin at tt was compared with a hand calculation from the operating point by `tests/test_loop_bench.py` on the schematic netlists: on the first-cut sizes the hand crossover was 4.803 MHz against 4.784 MHz from the bench, and the hand phase margin 82.90° against 82.80°; the test runs on every CI run. The same test shows that a factor of 2 in gm1, Cc, β or the second pole moves one of the two comparisons past its tolerance (2 % on the crossover, 5 % on 90° minus the phase margin). The probe itself is checked against ideal stand-in cells whose loop gain is known in closed form.
 
 A study of the reset switch opening at tt (`studies/reset_pedestal_tt.sp`, schematic netlists) gives a step of +1.40 mV at `csa_out`, +0.140 fC with Cf. With the switch on the input side of Rrst the same deck gives +0.519 fC.
 
 ## Hazards and special cases
 
-- The locked phase-margin row runs its 40 mismatch samples at tt only, so the project adds a row with the same bound at tt, ss and ff. The reset-closed margin and the DC-path offset are printed as project rows and bounded by goals.
-- The kit's models are binned by the width on the netlist line. A line with the total width and `nf` would pick the bin of a much wider device than the drawn finger (the bias mirror then carried 61 % of its planned current), so the netlists give one line per finger, as the extraction does, and the first-cut probe runs at the drawn finger width.
+- The locked phase-margin row runs its 40 mismatch samples at tt only, so the project adds a row with the same bound at tt, ss and ff. The reset-closed margin is printed as a project row and bounded by a goal.
+- The kit's models are binned by the width on the netlist line. A line with the total width and `nf` would pick the bin of a much wider device than the drawn finger (the bias mirror then carried 61 % of its planned current), so the netlists give one line per finger, as the extraction does, and the plan draws every finger at the tables' width.
 - The loop bench sets `.nodeset` values near the operating point. Without them Newton fails from zero, and the gmin stepping that follows overflowed the xhigh_po body expression in one mismatch sample with the reset closed, which voids the run.
 - Magic's extraction adds the overlap of metal4 over metal3 to each MiM as wiring capacitance (about 4.9 fF across Cf), which raises the effective Cf by about 5 %.
 - The cells take `vref_csa` from a bench source. The replica reference and its filter, which set the noise and the supply rejection of this node, are not built yet.

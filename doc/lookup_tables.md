@@ -109,9 +109,16 @@ The speedup misses our target of 5, and the miss stands in `signoff/pending`. On
 
 ngspice's time for .dc and .noise grows faster than the number of devices in one netlist, so larger batches are slower, and the first layout is the one in use.
 
+## Switches
+
+The shaper's switches will be lvt devices, so `make luts` also sweeps the on-resistance of nfet_01v8_lvt and pfet_01v8_lvt (`design/switches.toml`, `bocage_gmid/switches.py`), without .noise, at the same five corners. Each device has drain and source at the swept signal voltage (0 V to 1.95 V in 25 mV steps), its gate at the supply (nfet) or at ground (pfet), and the pfet's n-well at the supply, for supplies of 1.60 V, 1.80 V and 1.95 V. The resistance is the ratio of a ±1 mV step across the channel to the change in current, because the model's gds leaves out the kit's drain and source diffusion resistors (about 26 Ω for an nfet finger and 87 Ω for a pfet finger of 5 µm). A transmission gate is the parallel of its two devices. The files are `build/luts/switches_{corner}.npz`, in ohms times micrometres of width.
+
+In the sweep of 25 December 2026 (all five corners in 2.9 s on 8 cores), a gate of a 10 µm nfet (L = 0.15 µm) and a 10 µm pfet (L = 0.35 µm) stays at or below 2.48 kΩ from 0.1 V to 1.3 V at ss, -40 °C and 1.60 V (its worst point is 0.875 V), and at or below 1.06 kΩ at tt. Either device alone is off over part of that range. A direct simulation of one finger matches the stored value within 0.5 % (`tests/test_switches.py`).
+
 ## Hazards
 
 - The kit's models are binned by the width on the netlist line. The tables hold one finger of 5 µm, so a device drawn with fingers of another bin (below 5 µm or from 7 µm up) has a somewhat different current density. The first-cut sizes still come from their own small probe at the drawn finger width for that reason.
 - The kit's pfet_01v8 shows a second shoulder in gm/ID between about 0.85 V and 1.0 V of VSG at L = 0.5 µm (17 S/A to 18 S/A), right where the first-cut input pair sits.
 - gm and gds are the BSIM4 device's own. The kit's subcircuit adds about 13 Ω of source resistance at W = 5 µm, which lowers the terminal gm by about 1 % at 150 µS and more at higher current.
 - ngspice does not apply the kit's temperature coefficient to res_xhigh_po, which is why the tables hold no resistor. The kit's models print negative Eta0 and Pdibl1 warnings at the ss and ff corners, which the sweep leaves in its log.
+- `gds_w` is the model's gds, which leaves out the kit's drain and source diffusion resistors. For a short nfet in strong inversion at VDS = 0 it reads about 15 % low, so a switch's resistance comes from the switch sweep, never from `gds_w`.
