@@ -286,18 +286,7 @@ def enc_terms(devices, core, op, sizes, cdet_f, temp_c):
     the total capacitance at the input."""
     resistances, capacitances, input_end = rrst_ladder(op, sizes)
     total_input = cdet_f + core.cin_f + core.cf_f + input_end
-    series = total_input / core.gm1_s
-    # the tail moves the pair's common source, and the gate-source and gate-well capacitance of the side at
-    # in turns that into charge at the input
-    tail = (devices["m1a"]["cgs"] + devices["m1a"]["cgb"]) / (devices["m1a"]["gm"] + devices["m1b"]["gm"])
-    bias = tail * devices["m5"]["gm"] / devices["m10"]["gm"]
-    gains = {"m1a": series, "m1b": series, "m3a": series, "m3b": series, "m5": tail, "m10": bias, "m9": bias,
-             "m8": bias * devices["m9"]["gm"] / devices["m8"]["gm"]}
-    terms = {}
-    for name, gain in gains.items():
-        device = devices[name]
-        terms[name] = equations.drain_noise_as_charge(device["thermal"], device["flicker"], device["exponent"],
-                                                      gain)
+    terms = equations.csa_device_noise(devices, total_input, core.gm1_s)
     terms["rrst"] = equations.ladder_noise(resistances, capacitances, temp_c)
     return terms, total_input
 

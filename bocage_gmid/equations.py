@@ -162,18 +162,44 @@ class ChargeNoise:
     flicker: float = 0.0
     exponent: float = 1.0
 
+    def squared(self, tau_s):
+        """Square of the equivalent charge after the CR-RC at tau_s, before the 1/e peak normalisation (C^2)."""
+        value = self.white * crrc_weight(0.0, tau_s)
+        if np.any(self.flicker):
+            value = value + self.flicker * crrc_weight(self.exponent, tau_s)
+        return value
+
     def enc_e(self, tau_s):
         """ENC in electrons after the CR-RC at tau_s, normalised to the peak of a step (1/e)."""
-        squared = self.white * crrc_weight(0.0, tau_s)
-        if self.flicker:
-            squared += self.flicker * crrc_weight(self.exponent, tau_s)
-        return math.e * math.sqrt(squared) / ELECTRON_C
+        return charge_to_electrons(self.squared(tau_s))
+
+
+def charge_to_electrons(squared_c2):
+    value = math.e * np.sqrt(squared_c2) / ELECTRON_C
+    return float(value) if np.ndim(value) == 0 else value
 
 
 def drain_noise_as_charge(thermal_a2_hz, flicker_a2_hz, exponent, charge_per_ampere_s):
     """A drain current PSD (thermal, flicker at 1 Hz) referred to the input through a gain in C/A."""
     scale = charge_per_ampere_s ** 2
     return ChargeNoise(white=thermal_a2_hz * scale, flicker=flicker_a2_hz * scale, exponent=exponent)
+
+
+def csa_device_noise(devices, total_input_f, gm1_s):
+    """The calibrated equation's terms of the CSA's transistors, each a ChargeNoise keyed by device.
+
+    devices maps m1a, m1b, m3a, m3b, m5, m8, m9 and m10 to their gm, cgs, cgb, thermal and flicker drain PSDs
+    (at 1 Hz) and flicker exponent, as numbers or arrays. The pair and the mirror load refer to the input
+    through Ct/gm1. The tail moves the pair's common source, and the gate-source and gate-well capacitance of
+    the side at in turns that into charge; the bias mirrors reach the tail through their mirror ratios."""
+    series = total_input_f / gm1_s
+    pair = devices["m1a"]
+    tail = (pair["cgs"] + pair["cgb"]) / (pair["gm"] + devices["m1b"]["gm"])
+    bias = tail * devices["m5"]["gm"] / devices["m10"]["gm"]
+    gains = {"m1a": series, "m1b": series, "m3a": series, "m3b": series, "m5": tail, "m10": bias, "m9": bias,
+             "m8": bias * devices["m9"]["gm"] / devices["m8"]["gm"]}
+    return {name: drain_noise_as_charge(devices[name]["thermal"], devices[name]["flicker"],
+                                        devices[name]["exponent"], gain) for name, gain in gains.items()}
 
 
 def ladder_noise(resistances_ohm, node_capacitances_f, temp_c):

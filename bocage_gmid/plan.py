@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import time
@@ -83,20 +84,12 @@ def load_tables(config, luts):
 
 # DEVICE GROUPS
 
-def group(lut, gm_id, l_um, vds_v, noise=False):
-    """Per-micron quantities of a device at gm_id, L and VDS (VSB = 0), and its VGS."""
-    vgs = lut.vgs_for(gm_id, l_um, vds_v)
-    values = {name: lut.lookup(name, l_um, vgs, vds_v) for name in GROUP_QUANTITIES}
-    if noise:
-        values.update({name: lut.lookup(name, l_um, vgs, vds_v) for name in NOISE_PARTS})
-    values["vgs_v"] = vgs
-    return values
-
-
 def device_group(lut, l_um, vds_v, gm_id=None, vgs_v=None, noise=False):
+    """Per-micron quantities of a device at VSB = 0 and its VGS, given either its gm/ID or its VGS."""
     if vgs_v is None:
-        return group(lut, gm_id, l_um, vds_v, noise)
-    values = {name: lut.lookup(name, l_um, vgs_v, vds_v) for name in GROUP_QUANTITIES + (NOISE_PARTS if noise else ())}
+        vgs_v = lut.vgs_for(gm_id, l_um, vds_v)
+    names = GROUP_QUANTITIES + (NOISE_PARTS if noise else ())
+    values = {name: lut.lookup(name, l_um, vgs_v, vds_v) for name in names}
     values["vgs_v"] = np.asarray(vgs_v, dtype=float)
     return values
 
@@ -107,7 +100,7 @@ def lookups(config, tables, gm_id1, l1, gm_id3, l3, gm_idp, lp, gm_idn, ln):
     nfet, pfet = tables["nfet_01v8", corner], tables["pfet_01v8", corner]
     estimate = config["estimates"]
     vdd = config["vdd_v"]
-    data = {"m1": group(pfet, gm_id1, l1, estimate["pair_vds_v"], noise=True)}
+    data = {"m1": device_group(pfet, l1, estimate["pair_vds_v"], gm_id=gm_id1, noise=True)}
     # the mirror diode sits at its own VGS
     vgs3 = nfet.vgs_for(gm_id3, l3, 0.6)
     vgs3 = nfet.vgs_for(gm_id3, l3, vgs3)
@@ -191,18 +184,17 @@ def enc_terms(config, dev, loop_data, cdet):
     noise = config["noise"]
     total_input = cdet + loop_data["cin_f"] + cf + reset["segment_end_f"]
     gm1 = loop_data["gm1_s"]
-    white = lambda charge_psd: charge_psd * equations.crrc_weight(0.0, tau)
-    flicker = lambda device, gain: device["flicker"] * gain ** 2 * equations.crrc_weight(device["exponent"], tau)
-    to_e = lambda squared: math.e * np.sqrt(np.where(np.isfinite(squared), squared, np.nan)) / equations.ELECTRON_C
-    series = total_input / gm1
-    tail = (dev["m1"]["cgs_w"] + dev["m1"]["cgb"]) / (2 * gm1)
-    bias = tail * dev["m5"]["gm_w"] / dev["m10"]["gm_w"]
-    gains = {"pair": (dev["m1"], series, 2), "load": (dev["m3"], series, 2), "tail": (dev["m5"], tail, 1),
-             "bias_m10": (dev["m10"], bias, 1), "bias_m9": (dev["m9"], bias, 1),
-             "bias_m8": (dev["m8"], bias * dev["m9"]["gm_w"] / dev["m8"]["gm_w"], 1)}
-    squared = {}
-    for name, (device, gain, count) in gains.items():
-        squared[name] = count * (white(device["thermal"] * gain ** 2) + flicker(device, gain))
+    to_e = lambda squared: equations.charge_to_electrons(np.where(np.isfinite(squared), squared, np.nan))
+    # the calibrated device terms, with both sides of the pair and the load alike
+    roles = {"m1a": "m1", "m1b": "m1", "m3a": "m3", "m3b": "m3", "m5": "m5", "m8": "m8", "m9": "m9", "m10": "m10"}
+    devices = {role: {"gm": dev[name]["gm_w"], "cgs": dev[name]["cgs_w"], "cgb": dev[name]["cgb"],
+                      "thermal": dev[name]["thermal"], "flicker": dev[name]["flicker"],
+                      "exponent": dev[name]["exponent"]} for role, name in roles.items()}
+    device_terms = {name: term.squared(tau) for name, term in
+                    equations.csa_device_noise(devices, total_input, gm1).items()}
+    squared = {"pair": device_terms["m1a"] + device_terms["m1b"], "load": device_terms["m3a"] + device_terms["m3b"],
+               "tail": device_terms["m5"], "bias_m10": device_terms["m10"], "bias_m9": device_terms["m9"],
+               "bias_m8": device_terms["m8"]}
     # second stage referred through the Miller integrator, up to the loop bandwidth
     second = (dev["m6"]["thermal"] + dev["m7"]["thermal"]) * (
         total_input * (loop_data["c1_f"] + loop_data["cc_total_f"]) / (gm1 * loop_data["gm2_s"])) ** 2
@@ -210,7 +202,7 @@ def enc_terms(config, dev, loop_data, cdet):
     # Rrst ladder, open at the switch
     segments = reset["segments"]
     nodes = [2 * reset["segment_end_f"]] * (segments - 1) + [reset["segment_end_f"] + reset["switch_node_f"]]
-    squared["rrst"] = white(equations.ladder_noise([reset["r_ohm"] / segments] * segments, nodes, temp).white)
+    squared["rrst"] = equations.ladder_noise([reset["r_ohm"] / segments] * segments, nodes, temp).squared(tau)
     # reference filter R C^2 and the shaper resistors, at the plan's values
     # a 1/f^2 voltage 4kT / (R C^2 w^2) at the reference gate, with the pair's gain
     squared["reference"] = (4 * kt * total_input ** 2 * tau
@@ -639,19 +631,21 @@ def forward(config, tables):
     return columns
 
 
-def write_csv(path, columns, rows=None):
-    import csv
+def write_rows(path, rows):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        if rows is not None:
-            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-            writer.writeheader()
-            for row in rows:
-                writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
-                                 for key, value in row.items()})
-            return
-        names = list(columns)
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def write_columns(path, columns):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(columns)
+    with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(names)
         for index in range(len(columns[names[0]])):
@@ -756,8 +750,8 @@ def run(config_path, luts, out, sizes_path):
     start = time.monotonic()
     columns = forward(config, tables)
     forward_seconds = time.monotonic() - start
-    write_csv(out / "sweep.csv", None, rows)
-    write_csv(out / "forward.csv", columns)
+    write_rows(out / "sweep.csv", rows)
+    write_columns(out / "forward.csv", columns)
     plot_sweep(config, rows, chosen, out / "sweep_enc.png")
     plot_forward(config, columns, row, out / "forward.png")
     write_json(sizes, sizes_path)

@@ -173,8 +173,8 @@ def test_forward_evaluation_repeats_from_its_seed(config, tables, tmp_path):
     small = copy.deepcopy(config)
     small["forward"]["points"] = 2000
     first, second = plan.forward(small, tables), plan.forward(small, tables)
-    plan.write_csv(tmp_path / "a.csv", first)
-    plan.write_csv(tmp_path / "b.csv", second)
+    plan.write_columns(tmp_path / "a.csv", first)
+    plan.write_columns(tmp_path / "b.csv", second)
     assert (tmp_path / "a.csv").read_text() == (tmp_path / "b.csv").read_text()
     assert np.count_nonzero(first["pm_met"]) > 0
 
