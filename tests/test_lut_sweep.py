@@ -1,5 +1,7 @@
+import importlib.util
 import math
 import os
+import shutil
 import signal
 import subprocess
 import sys
@@ -12,7 +14,9 @@ from bocage_gmid import kit, lut, ngspice, table
 from bocage_gmid.lut import LutError
 
 ROOT = Path(__file__).resolve().parents[1]
-SMALL = ROOT / "tests" / "cases" / "lut_small.toml"
+CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
+SMALL = CASES / "lut_small.toml"
 PROJECT = ROOT / "design" / "luts.toml"
 LUTS = ROOT / "build" / "luts"
 BOLTZMANN_J_PER_K = 1.380649e-23
@@ -180,20 +184,97 @@ def test_simulation_error_leaves_no_table(tmp_path):
     assert not (tmp_path / "out").exists() or not list((tmp_path / "out").iterdir())
 
 
-@pytest.mark.ngspice
-def test_interrupted_sweep_leaves_no_table(tmp_path):
+def stopped_sweep_leaves(module, monkeypatch, tmp_path):
+    """Sweep the small nfet table with a stop set once the last ngspice run has ended and its raw files are
+    read, the latest point before the table is written, and return what is left in the output folder."""
+    stop = module.Stop()
+    assemble = module.assemble
+
+    def assemble_then_stop(*args):
+        arrays = assemble(*args)
+        stop.set()
+        return arrays
+
+    monkeypatch.setattr(module, "assemble", assemble_then_stop)
     out = tmp_path / "out"
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    with pytest.raises(module.LutError, match="nfet_01v8 tt: the sweep was stopped"):
+        module.sweep(module.load_config(SMALL), "nfet_01v8", "tt", out, tmp_path / "work", stop=stop)
+    return sorted(path.name for path in out.iterdir()) if out.exists() else []
+
+
+def import_copy(folder, name):
+    """Import a copied package under another name, beside the product's own."""
+    spec = importlib.util.spec_from_file_location(name, folder / "__init__.py",
+                                                  submodule_search_locations=[str(folder)])
+    package = importlib.util.module_from_spec(spec)
+    sys.modules[name] = package
+    spec.loader.exec_module(package)
+    return importlib.import_module(f"{name}.lut")
+
+
+@pytest.mark.ngspice
+def test_stopped_sweep_leaves_no_table(tmp_path, monkeypatch):
+    assert stopped_sweep_leaves(lut, monkeypatch, tmp_path) == []
+
+
+@pytest.mark.ngspice
+def test_stopped_sweep_case_catches_a_table_written_before_the_check(tmp_path, monkeypatch):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "bocage_gmid", copy / "bocage_gmid", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / "table_before_stop.patch")], cwd=copy, check=True)
+    patched = import_copy(copy / "bocage_gmid", "bocage_gmid_table_before_stop")
+    assert stopped_sweep_leaves(patched, monkeypatch, tmp_path) == ["nfet_01v8_tt.npz"]
+
+
+@pytest.mark.ngspice
+def test_interrupted_command_line_sweep_leaves_no_table(tmp_path):
+    real = shutil.which("ngspice")
+    assert real, "ngspice not found on PATH"
+    # the stand-in runs the real ngspice and then holds, so the interrupt always lands before the sweep ends
+    stand_in = tmp_path / "bin"
+    stand_in.mkdir()
+    (stand_in / "ngspice").symlink_to(CASES / "ngspice_hold.py")
+    env = dict(os.environ, PYTHONPATH=str(ROOT), PATH=f"{stand_in}{os.pathsep}{os.environ['PATH']}",
+               NGSPICE_REAL=real)
+    out = tmp_path / "out"
     process = subprocess.Popen([sys.executable, "-m", "bocage_gmid", "lut", "--config", str(SMALL), "--out", str(out),
                                 "--work", str(tmp_path / "work"), "--jobs", "1", "--corner", "tt",
-                                "--device", "nfet_01v8"], stdout=subprocess.PIPE, text=True, env=env, cwd=ROOT)
+                                "--device", "nfet_01v8"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True, env=env, cwd=ROOT)
+    lines = []
     for line in process.stdout:
-        if "1 of 2 lengths" in line:
+        lines.append(line)
+        if "held after the last length" in line:
             process.send_signal(signal.SIGINT)
             break
-    process.communicate()
-    assert process.returncode != 0
+    rest, _ = process.communicate()
+    log = "".join(lines) + rest
+    assert "nfet_01v8 tt: held after the last length" in log, log[-2000:]
+    assert process.returncode != 0 and "KeyboardInterrupt" in log, log[-2000:]
     assert not out.exists() or not list(out.iterdir())
+
+
+def holding_process():
+    return subprocess.Popen([sys.executable, "-c", "import signal\nwhile True:\n    signal.pause()"])
+
+
+def test_stop_kills_a_running_process():
+    stop = lut.Stop()
+    process = holding_process()
+    stop.add(process)
+    stop.set()
+    assert process.wait() == -signal.SIGKILL
+    with pytest.raises(LutError, match="nfet_01v8 tt: the sweep was stopped"):
+        stop.check("nfet_01v8 tt")
+
+
+def test_stop_kills_a_process_that_starts_after_it():
+    stop = lut.Stop()
+    stop.check("nfet_01v8 tt")
+    stop.set()
+    process = holding_process()
+    stop.add(process)
+    assert process.wait() == -signal.SIGKILL
 
 
 def test_interrupted_write_leaves_no_table(tmp_path, monkeypatch):

@@ -1,0 +1,14 @@
+#!/usr/bin/env python3
+import os
+import signal
+import subprocess
+import sys
+
+# Runs the real ngspice to its end, then holds until it is killed. A signal sent after the hold line
+# therefore reaches the sweep before it can end, however the two processes are scheduled.
+result = subprocess.run([os.environ["NGSPICE_REAL"], *sys.argv[1:]])
+if result.returncode != 0:
+    sys.exit(result.returncode)
+print("progress held after the last length", flush=True)
+while True:
+    signal.pause()
