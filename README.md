@@ -13,7 +13,7 @@ On a fresh machine, from the project's root, two commands do all the set-up:
 | `make` | the main job: creates `.venv`, sweeps every lookup table and runs its checks, calibrates the CSA equations, runs the design plan, renders every cell netlist and draws every layout from source, then runs `signoff run signoff/csa_channel.toml` |
 | `make test` | creates `.venv`, builds the netlists and the lookup tables, and runs the project's tests |
 
-Other targets: `make luts` sweeps the tables and the on-resistance of the lvt switches into `build/luts/` (with plots of the tt corner), `make check-luts` runs the physics checks and writes `build/reports/lut_checks.md`, `make calibrate` holds the CSA equations against ngspice and writes `build/reports/calibration.md` and `.csv` (it needs the tables and fails without them), `make plan` sizes the CSA from the tables and writes `design/sizes.json` with the sweep, the forward evaluation and their plots under `build/plan/`, `make check-plan` checks that a fresh plan reproduces the committed sizes, `make netlists` and `make layout` build the views alone, and `make lock` refreshes the locked copies under `signoff/` from the shared lock folder beside the project. CI runs `bash .ci/run`, which installs what it uses, sweeps and checks the tables, runs `make calibrate`, checks that a fresh plan reproduces the sizes, runs `make test`, builds the views, runs `signoff run signoff/csa_channel.toml` whole and prints `signoff/pending`, with the wall time of each step in its log.
+Other targets: `make luts` sweeps the tables and the on-resistance of the lvt switches into `build/luts/` (with plots of the tt corner), `make check-luts` runs the physics checks and writes `build/reports/lut_checks.md`, `make calibrate` holds the CSA equations against ngspice and writes `build/reports/calibration.md` and `.csv` (it needs the tables and fails without them), `make plan` sizes the CSA from the tables and writes `design/sizes.json` with the sweep, the forward evaluation and their plots under `build/plan/`, `make check-plan` checks that a fresh plan reproduces the committed sizes, `make netlists` and `make layout` build the views alone, and `make lock` refreshes the locked copies under `signoff/` from the shared lock folder beside the project. CI runs `bash .ci/run`, which installs what it uses, sweeps and checks the tables, runs `make calibrate`, checks that a fresh plan reproduces the sizes, runs `make test`, builds the views, runs `signoff run signoff/csa_channel.toml` whole and prints `signoff/pending`, with the wall time and CPU time of each step and of the whole run in its log (`doc/ci.md` holds two such runs).
 
 ## Tools
 
@@ -34,7 +34,7 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `studies/` | short ngspice decks and scripts that answer a design question, and the table benchmark |
-| `doc/` | design notes (`lookup_tables.md`, `calibration.md`, `plan.md`, `csa.md`) and the design review table |
+| `doc/` | design notes (`lookup_tables.md`, `calibration.md`, `plan.md`, `csa.md`), the CI run times (`ci.md`) and the design review table |
 
 ## Open items
 

@@ -1,0 +1,27 @@
+# CI run times
+
+CI runs `bash .ci/run` on a clean clone of main. Each step prints its wall time and its CPU time, and the run ends with both totals. The CPU time of a step is the user and system time of every process that the step started and waited for, read from the shell's `times` before and after the step. It is printed because the run-time budget in the bocage-gmid architecture (section Run time) is given in CPU-minutes.
+
+## Two runs on one commit
+
+Both runs below were made on commit 34eecf3, each from a fresh clone beside the shared folder, with an empty HOME and `CI=true`, one after the other on the same 8-core machine. The first was held to two cores with `taskset -c 0,1`, and the project's own steps then sized their pools of ngspice runs to two. The second ran on all 8 cores. Both ended with `SIGNOFF OPEN`, every failing item on the pending list, and exit 0.
+
+| Step | 2 cores, wall (s) | 2 cores, CPU (s) | 8 cores, wall (s) | 8 cores, CPU (s) |
+|---|---|---|---|---|
+| packages | 3 | 2.4 | 2 | 2.8 |
+| tables (with the Python environment) | 144 | 245.7 | 122 | 337.7 |
+| table-checks | 3 | 2.9 | 2 | 3.7 |
+| calibration | 23 | 44.4 | 12 | 42.3 |
+| plan | 39 | 38.9 | 40 | 40.4 |
+| tests (455 passed) | 130 | 133.8 | 103 | 109.4 |
+| views | 4 | 4.3 | 3 | 5.0 |
+| signoff | 126 | 243.7 | 35 | 185.4 |
+| **all steps** | **472** | **716.1** | **319** | **726.7** |
+
+The two-core run took 7.9 minutes, well inside the 60-minute limit. The whole run used 11.9 CPU-minutes on two cores and 12.1 on eight, against the 15 CPU-minutes that the budget gives its first line (set-up, lookup tables, calibration, plan, unit tests and the CSA cells' sign-off). The channel's benches, the sequencer and their faults are not built yet, so the rest of the budget is not measured.
+
+## Reading the figures
+
+- The CPU time of one step differs between the two runs by up to about 40 % (tables and signoff), in both directions, while the totals agree within 2 %. We did not measure where the difference comes from, so steps are compared with the budget by their sum.
+- The plan runs in one process, so its wall time does not fall with more cores. The table step's wall time is set by its longest sweep.
+- A process that a step leaves running in the background is not counted. No step of the current run leaves one.
