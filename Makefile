@@ -4,12 +4,12 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 TOOL := $(PY) -m bocage_gmid
 SIGNOFF ?= signoff
 CONFIG := signoff/csa_channel.toml
-CELLS := csa_amp csa_fb
+CELLS := csa_amp csa_fb shaper front
 
 LUT_CONFIG := design/luts.toml
 LUTS := build/luts/.built
 
-.PHONY: all venv luts check-luts calibrate plan check-plan netlists layout signoff test lock clean
+.PHONY: all venv luts check-luts calibrate plan check-plan netlists layout signoff bench-times test lock clean
 
 all: luts check-luts calibrate plan netlists layout signoff
 
@@ -60,6 +60,10 @@ layout: venv
 # SIGN-OFF
 signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
+
+# CPU time of the benches and of the faults stage in the last sign-off run
+bench-times: venv
+	$(TOOL) bench-times --signoff build/signoff/csa_channel
 
 # TESTS
 test: venv netlists luts

@@ -76,5 +76,7 @@ meas ac phase_at_fc_reset find tph at=fc_reset
 let pm_reset = 180 + phase_at_fc_reset
 echo "loop_bandwidth_reset_hz = $&fc_reset"
 echo "pm_reset_deg = $&pm_reset"
+* the run's CPU time for the CI log
+rusage time
 .endc
 .end

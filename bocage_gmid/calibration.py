@@ -433,7 +433,8 @@ def run_transistor(config, root, point, sizes, tables, folder):
         cells = netlist.render_all(folder / "sizes.json", Path(root) / "templates", folder / "cells")
     except netlist.NetlistError as error:
         raise CalibrationError(f"{where}: {error}") from error
-    cells = [path.resolve() for path in cells]
+    # the CSA's own cells only, csa_amp first
+    cells = [path.resolve() for path in cells if path.stem in INSTANCES]
     vectors = op_vectors(cells)
     deck = loop_deck(config, root, cells, point["cdet_f"], vectors, f"CSA loop for calibration, point {point['name']}")
     log = ngspice.run(deck, folder / "loop", "loop")

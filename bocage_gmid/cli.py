@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import calibration, kit, plan, layout, lut, netlist, ngspice, pending, restore, switches, table
+from . import calibration, kit, plan, layout, lut, netlist, ngspice, pending, restore, runtime, switches, table
 
 
 def main(argv=None):
@@ -59,6 +59,9 @@ def main(argv=None):
     planned.add_argument("--out", default="build/plan")
     planned.add_argument("--sizes", default="design/sizes.json")
 
+    timed = commands.add_parser("bench-times", help="CPU time of the benches and the faults stage of a sign-off run")
+    timed.add_argument("--signoff", default="build/signoff/csa_channel")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlists":
@@ -81,15 +84,15 @@ def main(argv=None):
         elif args.command == "switches":
             return switches.main(args.config, args.out, args.work, args.jobs)
         elif args.command == "plan":
-            from . import plan
             return plan.main(args.config, args.luts, args.out, args.sizes)
+        elif args.command == "bench-times":
+            return runtime.main(args.signoff)
         elif args.command == "calibrate":
-            from . import calibration
             return calibration.main(args.config, ".", args.luts, args.work, args.report, args.csv, args.pending,
                                     args.jobs)
     except (kit.KitError, ngspice.SimulationError, netlist.NetlistError,
             layout.LayoutError, lut.LutError, table.TableError, pending.PendingError, calibration.CalibrationError,
-            restore.RestoreError, plan.PlanError, switches.SwitchError) as error:
+            restore.RestoreError, plan.PlanError, switches.SwitchError, runtime.RunTimeError) as error:
         print(f"bocage-gmid {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-CELLS = ("csa_amp", "csa_fb")
+CELLS = ("csa_amp", "csa_fb", "shaper", "front")
 
 
 class NetlistError(Exception):

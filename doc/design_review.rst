@@ -19,12 +19,12 @@ First review
      - With a falling CSA output the second stage leaves saturation above about 43 fC at ss and 17 fC at the slow-cold crossing, because the reset level equals ``vref_csa`` and a PMOS pair leaves no room below it.
      - high
      - The channel reads negative charge, so ``csa_out`` rises from a low reset level. The inverting shaper uses an NMOS pair at a high baseline. ``vref_csa`` follows a replica of the input device, and the plan checks the headroom window at every corner and crossing with Cf at cap low.
-     - ``csa_amp`` already sits at the low reset level (the loop bench prints ``csa_out``). ``tests/test_plan.py`` drops a point 10 mV past each bound of the window. The pulse bench printing the lowest and highest ``csa_out`` at ss and the slow-cold crossing run come with the pulse bench. Open for those parts.
+     - ``csa_amp`` sits at the low reset level (the loop bench prints ``csa_out``). ``tests/test_plan.py`` drops a point 10 mV past each bound of the window. The pulse bench prints the lowest and highest ``csa_out`` over its six charges at every corner on the extracted ``front``. At ss they are -0.011 V and 0.876 V in the CI run named in the shaper note (Results). The low figure is a dip of a few tens of nanoseconds at the 50 fC edge, from the right-half-plane zero of the Miller amplifier, not a level that the output holds. The slow-cold crossing run stays with the crossing runs (``crossings:*`` in ``signoff/pending``).
    * - 2
      - A 1 TΩ bench resistor does not set the operating point, because gmin and the reset switch's leakage offset ``csa_out`` by 0.7 V to 2 V through it.
      - high
      - The noise, loop, psrr and supply benches close the DC loop through a bench-only 1 GH inductor.
-     - The loop bench prints ``csa_out`` and ``csa_out_minus_in`` at tt, ss, ff and over the mismatch samples, and a goal holds ``csa_out_minus_in`` within ±10 mV. ``tests/test_loop_bench.py`` runs the bench with a 1 TΩ resistor in place of the inductor, which must leave that window. The 10 mV agreement with the post-reset level of the pulse bench comes with the pulse bench. Open for that part.
+     - The loop bench prints ``csa_out`` and ``csa_out_minus_in`` at tt, ss, ff and over the mismatch samples. ``csa_out_minus_in`` is zero across the inductor on every design, so no goal holds it. Three goals hold the loop bench's ``csa_out`` within 10 mV of the pulse bench's settled post-reset level of ``csa_out`` at tt, ss and ff (-4.9 mV, -3.7 mV and -5.6 mV in the CI run named in the shaper note). ``tests/test_loop_bench.py`` runs the loop bench with a 1 TΩ resistor in place of the inductor, whose ``csa_out_minus_in`` must leave the ±10 mV window that the inductor keeps.
    * - 3
      - An .op with the reset open leaves ``in`` held only by gmin and the off switch, so the supply bench measures a railed CSA, about 40 µA low.
      - medium
@@ -39,7 +39,7 @@ First review
      - Doubling Rs or Rf alone moves the untrimmed peak by 39 %, and the trim search takes it back, so the named fault is not caught.
      - medium
      - Rs and Rf are built from one unit segment and the fault doubles the unit. The trim search prints a flag when it ends on code 0 or 7.
-     - The fault stage of ``signoff run`` with the pulse bench printing the trim code, and a project test with a single-resistor patch where the gain row must fail. Comes with the shaper. Open.
+     - The ``shaper_r_doubled`` fault of ``signoff run`` doubles the unit segment and must fail the peaking row: its 40 samples at tt peak at 1.41 µs to 1.44 µs with the trim at code 0. ``tests/test_pulse_bench.py`` doubles Rf alone on the schematic of ``front`` at tt, where the search moves from code 4 to code 0, the peaking time stays inside the row (0.96 µs) and the gain leaves it (14.8 mV/fC). The pulse bench prints the trim code and a flag at code 0 or 7.
    * - 6
      - The reference ``vref_csa`` (about 220 e- at tt) and the shaper resistors (about 105 e-) are left out of the noise budget, which then exceeds 300 e- at ss.
      - high
@@ -79,7 +79,7 @@ These cases were raised by reading the plan and the specification. Each was run 
      - The shaper's trim and reset switches sit near ``vref_sh`` (about 1.1 V) and cannot turn on at ss, -40 °C and 1.60 V, while CI's ss corner at 100 °C hides it. The case holds in part. A short pfet_01v8 still conducts at 1.1 V (8.1 kΩ at W = 5 µm), but over 0.45 V to 1.1 V a standard transmission gate of W = 5 µm reaches 372 kΩ and the nfet is off (``switch_ron_ss_cold.sp``). The lvt transmission gate of W = 5 µm stays at or below 4.9 kΩ.
      - high
      - Trim switches from pfet_01v8_lvt (W ≥ 5 µm) and shaper reset switches from lvt transmission gates. The shaper's description carries the rule that every switch's on-resistance is checked from the tables over its node's whole voltage range at every corner and crossing, at most 10 kΩ for a Cd segment, 30 kΩ for a Cd2 segment and 50 kΩ for a reset switch (``shaper_switch_tolerance.sp`` gives -0.58 % of gain for 30 kΩ on a Cd segment), failing with the corner's name.
-     - A plan test with a switch that passes at ss 100 °C and is 10 % over its limit at ss -40 °C, which must fail, and the pulse and reset benches at the ss -40 °C crossing with trim codes 0 and 7. Comes with the shaper and lvt tables. Open.
+     - The plan sizes every shaper switch from the lvt sweep over its node's range at every corner and crossing at 1.60 V, and fails naming the switch and the corner where one is over its limit. ``tests/test_shaper_plan.py`` scales each switch to 0.1 % past its limit at its worst corner, which must fail naming that corner, and 0.1 % inside, which must pass. The study ``shaper_trim_ss_cold.sp`` runs the schematic of ``front`` at ss, -40 °C and 1.60 V with codes 0 and 7: code 7 stretches the peaking time 1.664 times against 1.740 for the drawn capacitors, and 1.655 times at tt, so every trim switch conducts at the cold corner. The pulse and reset benches at that crossing stay with the crossing runs and the reset bench.
    * - S2
      - The reset sequencer is left out of the signed-off layout, so a channel whose ``rst`` has no driver could pass, the supply and area rows leave out the clocked logic, and no clock port or frequency is given although the hold is counted in cycles. The case holds against the requirements, which name the sequencer as part of the channel that is clean in DRC and LVS.
      - medium
@@ -139,7 +139,7 @@ The plan was revised to answer the second set of cases and reviewed once more ag
      - With no switch at the Cd/Rs node, the shaper reset leaves that node 26 mV off at release and ``out`` beyond 1 % until 8.4 µs after a 50 fC hit, and a lone pfet_01v8_lvt trim switch is off below about 0.65 V at ss and -40 °C.
      - medium
      - A pfet_01v8_lvt with its n-well at vdd at the Cd/Rs node, and lvt transmission gates for the Cd trim (about 2.3 kΩ at W = 10 µm).
-     - ``dead_time_us`` in the reset bench at every corner and the switch rule of the plan. Comes with the shaper and the reset bench. Open.
+     - The extracted ``front`` holds one transistor on the Cd/Rs node, ``mrx``, a pfet_01v8_lvt with its n-well on ``vdd``, read from the extracted netlist of the CI run named in the shaper note. The Cd segments switch through lvt transmission gates on the ``csa_out`` side, and the plan's switch rule holds them (row S1). ``dead_time_us`` in the reset bench stays with row 9 and the reset bench.
    * - R6
      - ngspice turns the res_xhigh_po body, a resistor whose value is an expression of its own voltage, into a behavioural source without noise, so Rrst, the shaper resistors and the reference filter resistor vanish from .noise.
      - high

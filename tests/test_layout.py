@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from bocage_gmid import layout
-from bocage_gmid.layout import amplifier, devices, feedback, magfile, magic, sizes as sizing
+from bocage_gmid.layout import amplifier, devices, feedback, front, magfile, magic, shaper, sizes as sizing
 from bocage_gmid.layout.draw import Drawing
 from bocage_gmid.layout.geometry import Rect
 
@@ -37,6 +37,17 @@ def test_reader_scales_lambda_files():
 def test_garbled_rect_fails():
     with pytest.raises(magfile.LayoutError, match="four coordinates"):
         magfile.read(CASES / "layout_garbled.mag")
+
+
+def test_reader_finds_label_rects_and_use_transforms():
+    cell = magfile.read(CASES / "layout_parent.mag")
+    assert cell.pins == [("metal2", "in", Rect(-200, 0, -100, 60))]
+    assert cell.placements == [["layout_child", "xa", (1, 0, 1000, 0, -1, 2000), Rect(0, 0, 100, 50)]]
+
+
+def test_garbled_transform_fails():
+    with pytest.raises(magfile.LayoutError, match="bad transform"):
+        magfile.read(CASES / "layout_bad_transform.mag")
 
 
 def test_truncated_layout_fails():
@@ -148,6 +159,128 @@ def test_pair_needs_two_instances_per_side():
         amplifier.requests(sizes)
 
 
+def test_missing_shaper_device_fails_with_its_name():
+    sizes = project_sizes()
+    del sizes["devices"]["mrx"]
+    with pytest.raises(magfile.LayoutError, match="no device 'mrx', which shaper needs"):
+        shaper.requests(sizes)
+
+
+def test_missing_shaper_chain_fails_with_its_name():
+    sizes = project_sizes()
+    del sizes["resistors"]["rf"]
+    with pytest.raises(magfile.LayoutError, match="no resistor 'rf', which shaper needs"):
+        shaper.requests(sizes)
+
+
+def test_shaper_device_without_width_fails():
+    sizes = project_sizes()
+    del sizes["devices"]["ms6"]["w_um"]
+    with pytest.raises(magfile.LayoutError, match="device 'ms6' in the sizes has no w_um"):
+        shaper.requests(sizes)
+
+
+def test_missing_shaper_capacitor_is_left_out_as_in_the_template():
+    sizes = project_sizes()
+    del sizes["capacitors"]["cd_1"]
+    wanted = shaper.requests(sizes)
+    assert "cd_1" not in wanted and {"cd_0", "cd_2", "cd_fixed", "ccs"} <= set(wanted)
+
+
+@pytest.mark.parametrize("count", [0, 1.5, "two", True])
+def test_bad_capacitor_instances_fail(count):
+    sizes = project_sizes()
+    sizes["capacitors"]["cd_fixed"]["instances"] = count
+    with pytest.raises(magfile.LayoutError, match="'cd_fixed' asks for"):
+        shaper.requests(sizes)
+
+
+@pytest.mark.parametrize("segments", [0, 2.5, "four"])
+def test_bad_chain_segments_fail(segments):
+    sizes = project_sizes()
+    sizes["resistors"]["rs"]["segments"] = segments
+    with pytest.raises(magfile.LayoutError, match="resistor 'rs' asks for"):
+        shaper.requests(sizes)
+
+
+def test_shaper_devices_share_one_generated_cell_per_size_entry():
+    wanted = shaper.requests(project_sizes())
+    assert "mtdn" in wanted and "mtdn0" not in wanted
+    assert dict(wanted["rs"].parameters)["nx"] == project_sizes()["resistors"]["rs"]["segments"]
+
+
+# CAPACITOR ARRAY
+
+def plate(width, height):
+    box = Rect(0, 0, width, height)
+    return devices.Mim("cap", box, box, Rect(40, 40, width - 332, height - 40), Rect(80, 80, width - 372, height - 80),
+                       Rect(width - 100, 28, width - 36, height - 28))
+
+
+def test_pack_keeps_capacitors_apart_and_inside():
+    caps = [shaper.Cap(name, name, plate(width, height), "x", "in")
+            for name, width, height in (("big", 5000, 5000), ("small", 2000, 1500), ("mid", 3000, 3000))]
+    origins = shaper.pack(caps, 9000, [(0, 9000, 0)])
+    boxes = [Rect(x, y, x + shaper.footprint(cap.geometry)[0], y + shaper.footprint(cap.geometry)[1])
+             for cap, (x, y) in zip(caps, origins)]
+    assert all(0 <= box.x1 and box.x2 <= 9000 for box in boxes)
+    for i, first in enumerate(boxes):
+        for second in boxes[i + 1:]:
+            assert first.x2 <= second.x1 or second.x2 <= first.x1 or first.y2 <= second.y1 or second.y2 <= first.y1
+
+
+def test_pack_sits_on_the_lower_side_of_the_skyline():
+    cap = shaper.Cap("c", "c", plate(2000, 2000), "x", "in")
+    assert shaper.pack([cap], 9000, [(0, 4000, 900), (4000, 9000, 300)]) == [(4000, 300)]
+    assert shaper.pack([cap], 9000, [(0, 4000, 300), (4000, 9000, 900)]) == [(0, 300)]
+
+
+def test_capacitor_wider_than_the_array_fails():
+    cap = shaper.Cap("huge", "huge", plate(6000, 2000), "x", "in")
+    with pytest.raises(magfile.LayoutError, match="capacitor huge is wider than the array"):
+        shaper.pack([cap], 5000, [(0, 5000, 0)])
+
+
+def test_column_reuses_its_own_net_and_keeps_the_pitch_to_others():
+    columns = [(1000, "x", 0), (2000, "in", 0)]
+    assert shaper.choose_column(columns, "x", 500, 1500) == 1000
+    assert shaper.choose_column(columns, "sd0", 500, 4000) == 2640
+    assert shaper.choose_column(columns, "sd0", 500, 2600) is None
+
+
+def test_stacked_capacitors_take_columns_beside_each_other():
+    lower = shaper.Cap("lower", "lower", plate(6000, 3000), "x", "in")
+    upper = shaper.Cap("upper", "upper", devices.shifted(plate(6000, 3000), 0, 4000), "x", "sd0")
+    columns = shaper.assign_columns([lower, upper])
+    xs = sorted(x for x, _, _ in columns)
+    assert len(columns) == 3 and all(b - a >= shaper.COLUMN_PITCH_UNITS for a, b in zip(xs, xs[1:]))
+    assert lower.terminals["top"] == upper.terminals["top"]
+
+
+# CHANNEL
+
+def test_tracks_share_a_track_only_when_apart_and_keep_digital_nets_at_the_edge():
+    spans = {"x": (0, 1000), "sd0": (0, 1000), "sd1": (2000, 3000), "trim0": (0, 3000), "trim0_b": (0, 3000),
+             "vdd": (0, 3000)}
+    above = {net: 0.5 for net in spans}
+    index, count = shaper.tracks(spans, above)
+    assert index["sd0"] == index["sd1"] and index["x"] != index["sd0"]
+    assert index["trim0_b"] == 0 and index["vdd"] == 1 and index["x"] == 2 and index["trim0"] == count - 1
+
+
+def test_tracks_put_nets_used_above_first():
+    spans = {"nd": (0, 1000), "ns": (0, 1000)}
+    assert shaper.tracks(spans, {"nd": 1.0, "ns": 0.0})[0] == {"nd": 0, "ns": 1}
+    assert shaper.tracks(spans, {"nd": 0.0, "ns": 1.0})[0] == {"nd": 1, "ns": 0}
+
+
+def test_free_position_shares_a_line_of_the_same_net_only():
+    taken = [(1000, 0, 500, "in")]
+    assert shaper.free_position(1100, 0, 3000, (0, 500), taken, "in") == 1000
+    assert shaper.free_position(1100, 0, 3000, (0, 500), taken, "sd0") == 1160
+    assert shaper.free_position(1000, 900, 1100, (0, 500), taken, "sd0") is None
+
+
 # ROUTING
 
 def test_free_position_takes_the_nearest_free_place():
@@ -205,8 +338,8 @@ def test_failed_build_leaves_no_old_layout(tmp_path, monkeypatch):
 
 
 def test_unknown_cell_fails(tmp_path):
-    with pytest.raises(magfile.LayoutError, match="no layout generator for cell 'shaper'"):
-        layout.build(SIZES, tmp_path, ["shaper"])
+    with pytest.raises(magfile.LayoutError, match="no layout generator for cell 'discriminator'"):
+        layout.build(SIZES, tmp_path, ["discriminator"])
 
 
 def test_feedback_cell_is_drawn_with_its_ports(tmp_path):
@@ -223,3 +356,51 @@ def test_amplifier_without_cc_is_drawn(tmp_path):
     names = {use[1] for use in cell.uses}
     assert "xcc" not in names and {"xm1a_0", "xm1b_0", "xm1b_1", "xm1a_1"} <= names
     assert {text for _, text in cell.labels} == set(amplifier.PORTS)
+
+
+def test_shaper_is_drawn_with_its_ports(tmp_path):
+    path, cell = layout.build_cell("shaper", project_sizes(), tmp_path)
+    assert path.is_file()
+    assert {text for _, text in cell.labels} == set(shaper.PORTS)
+    names = {use[1] for use in cell.uses}
+    assert {"xmrx", "xrs", "xrf", "xrz", "xccs_0", "xcd_fixed_1", "xminvp_trim2"} <= names
+
+
+def test_front_needs_its_subcells(tmp_path):
+    with pytest.raises(magfile.LayoutError, match="front needs the layout of csa_amp"):
+        front.draw({}, project_sizes(), tmp_path)
+
+
+def test_front_follows_bigger_subcells(tmp_path):
+    sizes = project_sizes()
+    feedback_cap = sizes["capacitors"]["cf"]
+    feedback_cap["w_um"] = feedback_cap["l_um"] = round(feedback_cap["w_um"] * 2 ** 0.5, 2)
+    for name in ("rs", "rf"):
+        sizes["resistors"][name]["l_um"] *= 2
+    for cell in ("csa_amp", "csa_fb", "shaper"):
+        layout.build_cell(cell, sizes, tmp_path)
+    _, cell = layout.build_cell("front", sizes, tmp_path)
+    assert {text for _, text in cell.labels} == set(front.PORTS)
+    assert sorted(use[1] for use in cell.uses) == ["xamp", "xfb", "xsh"]
+
+
+def test_flatten_moves_and_flips_children():
+    layers = front.flatten(CASES, "layout_parent", {})
+    assert layers["metal1"] == [Rect(1000, 1950, 1100, 2000)]
+    assert layers["metal2"] == [Rect(-200, 0, -100, 60)]
+
+
+def test_blocked_sees_other_shapes_within_spacing_only():
+    path = Rect(0, 0, 1000, 60)
+    near = Rect(0, 80, 1000, 140)
+    assert front.blocked(path, [near], [], "metal2")
+    assert not front.blocked(path, [near], [near], "metal2")
+    assert not front.blocked(path, [Rect(0, 90, 1000, 150)], [], "metal2")
+
+
+def test_flipped_device_swaps_its_gate_sides():
+    device = devices.mos(magfile.read(CASES / "layout_small_nfet.mag"))
+    upside_down = devices.flipped(device)
+    assert upside_down.bottom_gates == [Rect(-29, -120, 29, -74)] == device.bottom_gates
+    assert upside_down.top_gates == [Rect(-29, 74, 29, 120)]
+    assert upside_down.ring_metal == [Rect(-153, 176, 153, 222)]

@@ -172,6 +172,7 @@ def test_unknown_kit_fails(config):
 def test_forward_evaluation_repeats_from_its_seed(config, tables, tmp_path):
     small = copy.deepcopy(config)
     small["forward"]["points"] = 2000
+    small["noise"].update(shaper_rs_ohm=250e3, shaper_rf_ohm=680e3, shaper_ota_c2=0.0)
     first, second = plan.forward(small, tables), plan.forward(small, tables)
     plan.write_columns(tmp_path / "a.csv", first)
     plan.write_columns(tmp_path / "b.csv", second)

@@ -1,9 +1,9 @@
 from pathlib import Path
 
-from . import amplifier, devices, feedback, magfile, magic, sizes as sizing
+from . import amplifier, devices, feedback, front, magfile, magic, shaper, sizes as sizing
 from .magfile import LayoutError
 
-BUILDERS = {"csa_fb": feedback, "csa_amp": amplifier}
+BUILDERS = {"csa_fb": feedback, "csa_amp": amplifier, "shaper": shaper, "front": front}
 
 
 def build_cell(cell, sizes, out):
@@ -14,9 +14,10 @@ def build_cell(cell, sizes, out):
     targets = [out / f"{item.cell}.mag" for item in requests.values()] + [out / f"{cell}.mag"]
     for path in targets:
         path.unlink(missing_ok=True)
-    magic.run(devices.script(requests.values()), out, f"{cell}_devices")
+    if requests:
+        magic.run(devices.script(requests.values()), out, f"{cell}_devices")
     generated = {key: devices.read_generated(item, out) for key, item in requests.items()}
-    drawing = builder.draw(generated)
+    drawing = builder.draw(generated, sizes, out)
     magic.run(drawing.tcl(), out, cell)
     layout = magfile.read(out / f"{cell}.mag")
     check_written(layout, drawing)

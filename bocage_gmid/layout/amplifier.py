@@ -207,7 +207,7 @@ def place_row(drawing, names, geometries, x, edge_y, facing_down):
     return placed
 
 
-def draw(generated):
+def draw(generated, sizes, out):
     drawing = Drawing(CELL)
     geometries = {name: devices.mos(cell) for name, cell in generated.items() if name != "cc"}
     trunk_count = len(TRUNK_ORDER)

@@ -103,6 +103,7 @@ class Mim:
     plate: Rect
     cap: Rect
     top: Rect
+    strip: Rect = None  # the via3 column that lifts the bottom plate to metal4
 
 
 def mos(cell):
@@ -153,7 +154,8 @@ def mim(cell):
     plates = plane(cell, "metal3")
     if len(plates) != 1:
         raise LayoutError(f"{cell.name}: expected one bottom plate, found {len(plates)}")
-    return Mim(cell.name, cell.extent(), plates[0], bounding(caps), bounding(cell.rects("mimcapcontact")))
+    strip = bounding(cell.rects("via3")) if cell.rects("via3") else None
+    return Mim(cell.name, cell.extent(), plates[0], bounding(caps), bounding(cell.rects("mimcapcontact")), strip)
 
 
 def shifted(device, dx, dy):
@@ -165,4 +167,24 @@ def shifted(device, dx, dy):
         elif isinstance(value, list):
             value = [item.moved(dx, dy) for item in value]
         values[name] = value
+    return type(device)(**values)
+
+
+SWAPPED = {"top_gates": "bottom_gates", "bottom_gates": "top_gates", "top_ends": "bottom_ends",
+           "bottom_ends": "top_ends"}
+
+
+def mirrored(rect):
+    return Rect(rect.x1, -rect.y2, rect.x2, -rect.y1)
+
+
+def flipped(device):
+    """A copy of a device's geometry as placed upside down (Magic's orientation v) at the origin."""
+    values = {}
+    for name, value in vars(device).items():
+        if isinstance(value, Rect):
+            value = mirrored(value)
+        elif isinstance(value, list):
+            value = [mirrored(item) for item in value]
+        values[SWAPPED.get(name, name)] = value
     return type(device)(**values)

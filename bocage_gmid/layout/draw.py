@@ -5,6 +5,8 @@ from .geometry import centered, units
 VIA1_UNITS = 52
 VIA2_UNITS = 56
 VIA3_UNITS = 64
+VIA4_UNITS = 236
+M5_PAD_UNITS = 320
 M3_PAD_UNITS = units(0.5)
 CAP_CLEARANCE_UNITS = units(1.34) + 10  # capm.11, unrelated metal3 to the MiM
 
@@ -15,13 +17,16 @@ class Drawing:
     shapes: list = field(default_factory=list)
     instances: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    flipped: set = field(default_factory=set)  # instances mirrored top to bottom
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
         return rect
 
-    def place(self, cell, instance, dx, dy):
+    def place(self, cell, instance, dx, dy, flipped=False):
         self.instances.append((cell, instance, dx, dy))
+        if flipped:
+            self.flipped.add(instance)
 
     def port(self, name, layer, rect):
         self.ports.append((name, layer, rect))
@@ -29,7 +34,8 @@ class Drawing:
     def tcl(self):
         lines = [f"load {self.name}", "snap internal"]
         for cell, instance, dx, dy in self.instances:
-            lines.append(f"getcell {cell} child 0 0 parent {dx}i {dy}i")
+            orientation = " v" if instance in self.flipped else ""
+            lines.append(f"getcell {cell}{orientation} child 0 0 parent {dx}i {dy}i")
             lines.append(f"identify {instance}")
         for layer, rect in self.shapes:
             lines.append(f"box values {rect.x1}i {rect.y1}i {rect.x2}i {rect.y2}i")
@@ -78,3 +84,14 @@ def metal4_stack(drawing, x, y):
     via2(drawing, x, y)
     drawing.paint("metal3", centered(x, y, M3_PAD_UNITS, M3_PAD_UNITS))
     via3(drawing, x, y)
+
+
+def via4(drawing, x, y):
+    drawing.paint("via4", centered(x, y, VIA4_UNITS, VIA4_UNITS))
+    drawing.paint("metal5", centered(x, y, M5_PAD_UNITS, M5_PAD_UNITS))
+
+
+def metal5_stack(drawing, x, y):
+    """From metal2 up to metal5."""
+    metal4_stack(drawing, x, y)
+    via4(drawing, x, y)

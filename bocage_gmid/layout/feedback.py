@@ -45,7 +45,7 @@ def chain_joins(drawing, chain):
     return chain.bottom_ends[0], last, last_on_top
 
 
-def draw(generated):
+def draw(generated, sizes, out):
     drawing = Drawing(CELL)
     chain = devices.resistor(generated["rrst"])
     switch = devices.mos(generated["msw"])

@@ -15,6 +15,8 @@ class MagCell:
     properties: dict = field(default_factory=dict)
     uses: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    pins: list = field(default_factory=list)  # layer, text, rect of each label
+    placements: list = field(default_factory=list)  # child cell, instance, transform, child box
     scale: int = 2
 
     def rects(self, *layers):
@@ -107,10 +109,27 @@ def parse(text, name):
             cell.layers.setdefault(section, []).append(rect)
         elif words[0] == "use":
             cell.uses.append(words[1:])
+            cell.placements.append([words[1], words[2] if len(words) > 2 else "", None, None])
+        elif words[0] in ("transform", "box") and cell.placements:
+            try:
+                values = [int(word) for word in words[1:]]
+            except ValueError as error:
+                raise LayoutError(f"{name}:{number}: bad {words[0]} '{line}'") from error
+            if words[0] == "transform" and len(values) == 6:
+                a, b, c, d, e, f = values
+                cell.placements[-1][2] = (a, b, scale * c, d, e, scale * f)
+            elif words[0] == "box" and len(values) == 4:
+                cell.placements[-1][3] = Rect(*(scale * value for value in values))
+            else:
+                raise LayoutError(f"{name}:{number}: bad {words[0]} '{line}'")
         elif section == "properties" and words[0] == "string" and len(words) >= 2:
             cell.properties[words[1]] = line.split(None, 2)[2] if len(words) > 2 else ""
         elif words[0] == "rlabel" and len(words) >= 8:
             cell.labels.append((words[1], words[-1]))
+            try:
+                cell.pins.append((words[1], words[-1], Rect(*(scale * int(word) for word in words[2:6]))))
+            except ValueError as error:
+                raise LayoutError(f"{name}:{number}: bad label '{line}': {error}") from error
         elif words[0] in ("timestamp", "transform", "box", "flabel", "port", "array"):
             continue
         else:

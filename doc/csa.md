@@ -2,7 +2,7 @@
 
 The charge-sensitive amplifier is built from two cells. `csa_amp` is a two-stage Miller OTA: a pfet_01v8 input pair at L = 0.5 µm and gm/ID = 15 S/A (83.3 µA per side), an nfet_01v8 mirror load at L = 2 µm, an nfet_01v8 common-source second stage (13.3 µA) with a pfet_01v8 current-source load, and a MiM compensation capacitor Cc of about 1.7 pF from the first-stage output to the output. A 2 µA reference current at `ibias` is mirrored five times into a pfet diode at 10 µA, which biases the tail (50 fingers against 3) and the second-stage load (4 against 3). The input pair sits in its own n-well tied to its common source, so it has no body effect, inside a closed n-tap guard ring, in one common-centroid row A B B A. `csa_fb` holds the feedback capacitor Cf (about 100 fF of cap_mim_m3_1, top plate on `in`) and the reset path across it: about 1 MΩ of res_xhigh_po in seven series segments from `in`, then an nfet_01v8 switch to `out`. The switch sits on the output side so that most of its channel charge goes to the driven output when it opens.
 
-The sizes come from the design plan (`doc/plan.md`). `make plan` writes the finger counts, lengths and Cc to `design/sizes.json`, every transistor of `csa_amp` drawn with the 5 µm finger of the lookup tables. Every transistor of `csa_amp` is drawn with the tables' 5 µm finger.
+The sizes come from the design plan (see the design plan note). `make plan` writes the finger counts, lengths and Cc to `design/sizes.json`, and every transistor of `csa_amp` is drawn with the tables' 5 µm finger. The shaper and `front`, which joins the three cells, have a note of their own.
 
 ## Ports
 
@@ -36,7 +36,7 @@ All figures below are from `signoff run signoff/csa_channel.toml` on the extract
 | csa_amp | 8175.5 | 676.2 |
 | csa_fb | 328.6 | 17.5 |
 
-The first-cut sizes, which the plan replaced, had 81.3° to 82.6° with the reset open and 64.1° to 66.1° with it closed, and `csa_amp` took 2641.8 µm². The plan trades margin for noise: its ENC at 2 pF is 189.8 e- in `benches/enc.sp` against 348.6 e- for the first cut (`doc/calibration.md`).
+The first-cut sizes, which the plan replaced, had 81.3° to 82.6° with the reset open and 64.1° to 66.1° with it closed, and `csa_amp` took 2641.8 µm². The plan trades margin for noise: its ENC at 2 pF is 189.8 e- in `benches/enc.sp` against 348.6 e- for the first cut (see the calibration note).
 
 The phase margin at tt was compared with a hand calculation from the operating point by `tests/test_loop_bench.py` on the schematic netlists: on the first-cut sizes the hand crossover was 4.803 MHz against 4.784 MHz from the bench, and the hand phase margin 82.90° against 82.80°; the test runs on every CI run. The same test shows that a factor of 2 in gm1, Cc, β or the second pole moves one of the two comparisons past its tolerance (2 % on the crossover, 5 % on 90° minus the phase margin). The probe itself is checked against ideal stand-in cells whose loop gain is known in closed form.
 
@@ -48,4 +48,5 @@ A study of the reset switch opening at tt (`studies/reset_pedestal_tt.sp`, schem
 - The kit's models are binned by the width on the netlist line. A line with the total width and `nf` would pick the bin of a much wider device than the drawn finger (the bias mirror then carried 61 % of its planned current), so the netlists give one line per finger, as the extraction does, and the plan draws every finger at the tables' width.
 - The loop bench sets `.nodeset` values near the operating point. Without them Newton fails from zero, and the gmin stepping that follows overflowed the xhigh_po body expression in one mismatch sample with the reset closed, which voids the run.
 - Magic's extraction adds the overlap of metal4 over metal3 to each MiM as wiring capacitance (about 4.9 fF across Cf), which raises the effective Cf by about 5 %.
-- The cells take `vref_csa` from a bench source. The replica reference and its filter, which set the noise and the supply rejection of this node, are not built yet.
+- The cells take `vref_csa` from a bench source. The vss-referred reference and its filter, which set the noise and the supply rejection of this node, are not built yet.
+- The layout generator reads Magic's .mag files with its own parser (`bocage_gmid/layout/magfile.py`). KLayout's Python module (0.30.12 in `$PYTHON_EXE`) reads .mag too, and we tried it on the generated devices. It keeps the shapes, labels and cell-level metadata (lambda, technology, timestamp), but it drops each cell's `<< properties >>` section, where Magic's device generators store the parameters that they actually drew (`nf`, `nx` and every value that their check step may have changed). The generator reads those properties to fail when a device differs from the request and to find fingers and segments, so the hand parser stays. It reads the few record types that Magic writes for our cells and fails on any other line.

@@ -14,5 +14,9 @@ Short ngspice decks that answer the second review of the channel plan. Each prin
 | `csa_headroom_ss_cold.sp` | ss -40 °C 1.60 V, res and cap low | two 50 fC hits with no reset between them, and a 10 fC staircase showing where the second stage leaves saturation |
 | `lut_speed.py` | tt | wall time of the whole table set, one nfet_01v8 table swept by `bocage-gmid lut` against the same grid swept the usual way (one process per L, models read each time, .noise one point at a time), and the lookup rate; run as `python studies/lut_speed.py` from the project's root |
 | `reset_pedestal_tt.sp` | tt | sign and size of the `csa_out` step when the `csa_fb` switch opens, 1 ns and 10 ns edges, and a what-if with the switch on the input side of Rrst (the earlier placement) |
+| `xhigh_po_segment.sp` | tt | resistance of one res_xhigh_po_0p35 segment against its length (0.6 µm, the shortest that Magic draws clean, to 40 µm) at 0.9 V with 10 mV across; the plan's resistance table for Rs, Rf and Rz |
+| `shaper_amplifier_tt.sp` | tt, trim code 4, ideal `csa_out` | the planned shaper's output noise (amplifier, m8 diode and switches, the xhigh_po bodies being noiseless) as ENC against the 10 fC peak, the peak itself and any ringing above the baseline after the pulse |
+| `shaper_trim_ss_cold.sp` | ss -40 °C 1.60 V, res and cap nominal | gain and peaking time of `front` for a 10 fC hit at trim codes 0 and 7, each against a run without charge, the ratio of the two peaking times and the ratio Cd(7)/Cd(0) of the drawn capacitors |
+| `shaper_trim_tt.sp` | tt 27 °C 1.80 V | the same figures as `shaper_trim_ss_cold.sp`, for comparison |
 
 The ss -40 °C deck with res and cap low includes the kit's parameter and model files directly, in the order of the kit's own `.lib` sections, because the kit has no section with ss devices and low passives. The shaper figures assume a CR-RC with Rf/Rs = e and τ = 1 µs, whose gain at 100 kHz is 1.22.

@@ -1,0 +1,70 @@
+# Shaper and front end
+
+The shaper turns the CSA's rising step into a negative-going CR-RC pulse below a baseline `vref_sh`. Cd and Rs in series at the input of a two-stage Miller OTA and Rf parallel to Cd2 in its feedback give H(s) = -sCdRf / ((1 + sRsCd)(1 + sRfCd2)), with both time constants near 1 µs, so the pulse peaks about 1 µs after the charge at (Rf/Rs)/e times the CSA step. The OTA has an nfet_01v8 input pair at `vref_sh`, a pfet_01v8 mirror load, a pfet_01v8 second stage and nfet_01v8 current sources that mirror the 2 µA diode of `csa_amp` at L = 8 µm, with a MiM Miller capacitor and an xhigh_po nulling resistor. Rs and Rf are chains of one res_xhigh_po_0p35 unit segment (one segment for Rs, three for Rf), so they match and a change of the unit moves both time constants. Cd and Cd2 are each a fixed MiM part and three binary-weighted MiM segments switched by the same code `trim[2:0]`, so the code moves both time constants together and keeps the gain. The Cd segments switch on the `csa_out` side through lvt transmission gates, the Cd2 segments at the virtual ground through lvt transmission gates. While `rst` is high, an lvt transmission gate shorts the feedback and a pfet_01v8_lvt, whose n-well is on `vdd`, ties the Cd/Rs node to the virtual ground, so the shaper sits at its baseline while the CSA discharges. That pfet is the only transistor on the Cd/Rs node, because the node rises above its resting level by the whole CSA step. Four small inverters make the complements of `rst` and the trim bits. Every size comes from `make plan` (the design plan note, section Shaper).
+
+`front` joins `csa_amp`, `csa_fb` and `shaper`. The shaper's bias port takes the gate of the `ibias` diode in `csa_amp`, so the whole front end runs from the one 2 µA reference current.
+
+## Ports
+
+| Cell | Port | Direction | Description |
+|---|---|---|---|
+| front | in | analog in | detector input, negative charge, 2 pF nominal detector capacitance |
+| front | csa_out | analog out | CSA output, for observation |
+| front | out | analog out | shaper output, a negative-going pulse below the baseline |
+| front | rst | digital in | reset of the CSA and the shaper, asserted high |
+| front | trim0, trim1, trim2 | digital in | peaking-time trim code `trim[2:0]`, static, trim0 the least significant bit |
+| front | vref_csa | analog in | CSA reset level, held by the benches at the plan's nominal of 0.19 V in this release |
+| front | vref_sh | analog in | shaper baseline, held by the benches at the plan's nominal of 0.962 V in this release |
+| front | ibias | analog in | 2 µA reference current |
+| front | vdd, vss | supply | 1.8 V nominal and ground |
+| shaper | in | analog in | the CSA output |
+| shaper | out, rst, trim0 to trim2, vref_sh, vdd, vss | | as in `front` |
+| shaper | nbias | analog in | gate of the 2 µA nfet diode in `csa_amp` |
+
+## Results
+
+All figures are from `signoff run signoff/csa_channel.toml` on the extracted layouts, in the CI run of 25 December 2026 on a clean clone of commit 5e0b1f3 (see the note on CI run times). The pulse bench (`benches/pulse.sp`) runs each charge of 5, 10, 20, 30, 40 and 50 fC in its own 2 µs transient that starts with `rst` closed, releases it at 0.1 µs and injects the charge at 0.2 µs through a bench capacitor with a 10 ns edge. A transient without charge is subtracted from each, and the peak is the vertex of a parabola through the lowest sample of the difference and its neighbours. The trim code is chosen at 27 °C as a production test would choose it, by a successive approximation on 10 fC transients that keeps the code nearest 1 µs, and then held at the corner's temperature. The benches hold `vref_csa` and `vref_sh` at the plan's nominal.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Trim code (flag at code 0 or 7) | 4 | 0 (flagged) | 7 (flagged) | |
+| Peaking time at 27 °C with that code (µs) | 1.033 | 0.956 | 0.946 | |
+| Gain (mV/fC) | 9.94 | 8.57 | 11.61 | 7.5 to 12.5 |
+| Peaking time (µs) | 1.033 | 0.972 | 0.933 | 0.7 to 1.3 |
+| Nonlinearity up to 50 fC (%) | 0.115 | 0.152 | 0.119 | at most 1 |
+| Baseline of `out` (V) | 0.9605 | 0.9605 | 0.9602 | |
+| Baseline drift over the window (mV) | -1.91 | -1.74 | -2.17 | |
+| `csa_out` settled after the reset opens (V) | 0.1950 | 0.1938 | 0.1957 | goal: within 10 mV of the loop bench |
+| Lowest and highest `csa_out` (V) | -0.054, 0.948 | -0.011, 0.876 | -0.094, 1.029 | |
+
+| Figure | 40 mismatch samples at tt | Limit |
+|---|---|---|
+| Gain (mV/fC) | 9.85 to 10.16 | 7.5 to 12.5 |
+| Peaking time (µs) | 0.964 to 1.035 (codes 3 and 4) | 0.7 to 1.3 |
+| Nonlinearity (%) | 0.110 to 0.139 | at most 1 |
+
+| Fault | Row | Figure over the 40 samples at tt |
+|---|---|---|
+| `cf_doubled` | gain | 4.92 to 5.08 mV/fC, all outside |
+| `shaper_r_doubled` | peaking | 1.41 to 1.44 µs, all outside |
+
+| Cell | Area (µm²) |
+|---|---|
+| shaper | 13,893 |
+| front | 26,985 |
+
+The pulse bench's CPU time a run and the faults stage's CPU time are in the note on CI run times.
+
+`tests/test_pulse_bench.py` runs the bench on an ideal stand-in of `front` and holds its peak and peaking time within 2 % of a closed-form CR-RC in numpy. The same test shows that a doubled charge and a peaking time taken from the reset edge fall outside that tolerance. A single doubled Rf, on the schematic at tt, moves the search from code 4 to code 0, keeps the peaking time inside the row (0.96 µs) and takes the gain out of it (14.8 mV/fC), as the architecture's Timing section predicts.
+
+## Hazards and special cases
+
+- The trim's eight codes cover the process spread of Rs·Cd from about 0.79 to 1.37 times its tt value. ss lies inside (code 0 is the nearest, 0.956 µs at 27 °C, so the flag is raised) and ff lies beyond code 7 (0.946 µs). Both stay well inside the peaking row. The trim's middle was set from two figures of the extracted `front` at tt (the peaking time over Rs·Cd and the gain over its ideal value), which the plan carries as `peaking_over_tau` and `gain_over_ideal`.
+- ngspice applies no temperature coefficient to res_xhigh_po, so no bench shows the drift of τ with temperature (about +17 % at -40 °C and -17 % at 100 °C in silicon). The trim code chosen at 27 °C leaves that drift, which the peaking row must absorb. The crossing runs come later.
+- The kit's `ss` section has nominal resistors and capacitors. signoff's ss corner sets them high itself. A study at ss, -40 °C with `.lib ... ss` (the shaper trim study) therefore runs with nominal passives.
+- At a 50 fC charge with a 10 ns edge, `csa_out` first dips below ground for a few tens of nanoseconds (to -0.094 V at ff), because of the right-half-plane zero of the CSA's Miller compensation, and then overshoots to about 1.03 V before it settles at the reset level plus Q/Cf. The dip forward-biases the drain junctions at `csa_out` by less than 0.1 V. The peak at `out` and the nonlinearity do not show it.
+- An unused trim segment leaves its switch node floating, set only by leakage. The benches give those nodes a start value at their switched-on level.
+- The pulse bench uses Gear integration with a 20 ns step. The trapezoidal rule rang at `out`, sample to sample, after the shaper reset opened, and a 40 ns step let Newton settle at ff on a state with `out` above `vdd` during the CSA's overshoot.
+- The pulse bench prints no ringing figure of the shaper OTA. The plan holds the shaper loop at 60° or more at unity feedback at every corner (65.3° at ff, 100 °C is the least), and the shaper amplifier study at tt finds no excursion above the baseline after the pulse.
+- The shaper amplifier's noise term is 73.2 e- at tt in the plan, larger than that of Rs and Rf (49.9 e-), because its noise reaches `out` up to the loop's crossover and beyond (the design plan note, section Noise of the shaper).
+- Magic's extraction adds wiring capacitance across Cf (about 11 fF with the `in` and `csa_out` routing of `front`) and across Cd2 (about 74 fF), which lowers the gain about 9 % below the schematic and lengthens the peak. The plan's two back-annotated figures take both into account.
