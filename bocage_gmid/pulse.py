@@ -1,10 +1,11 @@
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import loopcalc
 
 CHARGES_FC = (5, 10, 20, 30, 40, 50)
 LOG_NAME = "run.log"
@@ -29,20 +30,16 @@ def read_peaks(text, charges_fc=CHARGES_FC):
     unknown = sorted(set(found) - expected)
     if unknown:
         raise PulseError(f"peak lines for charges not measured: {', '.join(unknown)}")
-    peaks = []
-    for charge in charges_fc:
-        values = found.get(f"{charge:g}", [])
-        if len(values) != 1:
-            raise PulseError(f"peak at {charge:g} fC: {len(values)} lines, expected exactly one")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise PulseError(f"peak at {charge:g} fC: cannot read '{values[0]}' as a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise PulseError(f"peak at {charge:g} fC is not a positive number ({values[0]})")
-        peaks.append(value)
+    names = [f"peak_{charge:g}fc_mv" for charge in charges_fc]
+    try:
+        figures = loopcalc.read_figures(text, names)
+    except loopcalc.LoopCalcError as error:
+        raise PulseError(str(error)) from None
+    peaks = [figures[name] for name in names]
+    for charge, value in zip(charges_fc, peaks):
+        if value <= 0:
+            raise PulseError(f"peak at {charge:g} fC is not a positive number ({value:g})")
     return peaks
-
 
 def nonlinearity(charges_fc, peaks_mv):
     """Largest deviation of the peaks from the least-squares line through the origin, over the fitted peak at

@@ -308,14 +308,14 @@ def test_read_peaks_takes_each_charge():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("peak_30fc_mv = 300.0\n", ""), "30 fC: 0 lines"),
-    (lambda text: text + "peak_30fc_mv = 300.0\n", "30 fC: 2 lines"),
+    (lambda text: text.replace("peak_30fc_mv = 300.0\n", ""), "peak_30fc_mv: 0 lines"),
+    (lambda text: text + "peak_30fc_mv = 300.0\n", "peak_30fc_mv: 2 lines"),
     (lambda text: text.replace("peak_10fc_mv = 100.0", "peak_10fc_mv = "), "cannot read ''"),
     (lambda text: text.replace("peak_10fc_mv = 100.0", "peak_10fc_mv = 1.0.0"), "cannot read '1.0.0'"),
-    (lambda text: text.replace("peak_10fc_mv = 100.0", "peak_10fc_mv = nan"), "not a positive number"),
+    (lambda text: text.replace("peak_10fc_mv = 100.0", "peak_10fc_mv = nan"), "not finite"),
     (lambda text: text.replace("peak_10fc_mv = 100.0", "peak_10fc_mv = -100.0"), "not a positive number"),
     (lambda text: text + "peak_15fc_mv = 150\n", "charges not measured: 15"),
-    (lambda text: "", "5 fC: 0 lines"),
+    (lambda text: "", "peak_5fc_mv: 0 lines"),
 ])
 def test_read_peaks_rejects_missing_or_garbled(change, message):
     with pytest.raises(pulse.PulseError, match=re.escape(message)):

@@ -23,7 +23,7 @@ The shaper turns the CSA's rising step into a negative-going CR-RC pulse below a
 
 ## Results
 
-All figures are from `signoff run signoff/csa_channel.toml` on the extracted layouts, in the CI run of 25 December 2026 on a clean clone of commit 5e0b1f3 (see the note on CI run times). The pulse bench (`benches/pulse.sp`) runs each charge of 5, 10, 20, 30, 40 and 50 fC in its own 2 µs transient that starts with `rst` closed, releases it at 0.1 µs and injects the charge at 0.2 µs through a bench capacitor with a 10 ns edge. A transient without charge is subtracted from each, and the peak is the vertex of a parabola through the lowest sample of the difference and its neighbours. The trim code is chosen at 27 °C as a production test would choose it, by a successive approximation on 10 fC transients that keeps the code nearest 1 µs, and then held at the corner's temperature. The benches hold `vref_csa` and `vref_sh` at the plan's nominal.
+All figures are from `signoff run signoff/csa_channel.toml` on the extracted layouts, in the CI run of 25 December 2026 on a clean clone of commit fb66b02 (see the note on CI run times). The pulse bench (`benches/pulse.sp`) runs each charge of 5, 10, 20, 30, 40 and 50 fC in its own 2 µs transient that starts with `rst` closed, releases it at 0.1 µs and injects the charge at 0.2 µs through a bench capacitor with a 10 ns edge. A transient without charge is subtracted from each, and the peak is the vertex of a parabola through the lowest sample of the difference and its neighbours. The trim code is chosen at 27 °C as a production test would choose it, by a successive approximation on 10 fC transients that keeps the code nearest 1 µs, and then held at the corner's temperature. The benches hold `vref_csa` and `vref_sh` at the plan's nominal.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -67,4 +67,4 @@ The pulse bench's CPU time a run and the faults stage's CPU time are in the note
 - The pulse bench uses Gear integration with a 20 ns step. The trapezoidal rule rang at `out`, sample to sample, after the shaper reset opened, and a 40 ns step let Newton settle at ff on a state with `out` above `vdd` during the CSA's overshoot.
 - The pulse bench prints no ringing figure of the shaper OTA. The plan holds the shaper loop at 60° or more at unity feedback at every corner (65.3° at ff, 100 °C is the least), and the shaper amplifier study at tt finds no excursion above the baseline after the pulse.
 - The shaper amplifier's noise term is 73.2 e- at tt in the plan, larger than that of Rs and Rf (49.9 e-), because its noise reaches `out` up to the loop's crossover and beyond (the design plan note, section Noise of the shaper).
-- Magic's extraction adds wiring capacitance across Cf (about 11 fF with the `in` and `csa_out` routing of `front`) and across Cd2 (about 74 fF), which lowers the gain about 9 % below the schematic and lengthens the peak. The plan's two back-annotated figures take both into account.
+- Magic's extraction of `front` adds wiring capacitance across Cf (6.1 fF, most of it the metal4 over metal3 of the MiM inside `csa_fb`) and across Cd2 (61.7 fF), which lowers the gain about 9 % below the schematic (9.94 mV/fC at tt against 10.9 mV/fC on the schematic in the nominal run of the doubled-Rf test) and lengthens the peak. The plan's two back-annotated figures take both into account.
