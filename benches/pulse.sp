@@ -215,6 +215,14 @@ foreach charge 5 10 20 30 40 50
   let peak = y0 + slope01*(peak_time - t0) + curvature*(peak_time - t0)*(peak_time - t1)
   let peak_mv = -1000*peak
   echo "peak_{$charge}fc_mv = $&peak_mv"
+
+  * the difference at 50 fC, for the post script's ringing figure
+  if $charge = 50
+    set wr_singlescale
+    set wr_vecnames
+    wrdata pulse_50fc.txt excursion
+  end
+
   if $charge = 10
     let gain = peak_mv/10
     let peaking = 1e6*(peak_time - t_middle)

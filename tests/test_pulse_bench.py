@@ -30,6 +30,11 @@ CD_F = 4e-12
 RATIO = math.e                    # Rf/Rs, a gain of one at the peak
 TOLERANCE = 0.02                  # relative, bench against the closed form
 SLOPE_MV_FC = 10.0                # synthetic peaks of the nonlinearity cases
+WAVEFORM_TAU_S = 1e-6             # synthetic CR-RC of the ringing cases, peaking at tau
+WAVEFORM_PEAK_V = 0.5
+WAVEFORM_STOP_S = 2e-6
+EARLY_S = (1.3e-6, 1.4e-6)        # start and end of a synthetic rebound
+LATE_S = (1.9e-6, 2.0e-6)         # ends on the window's last sample
 FIGURES = ("trim_code", "trim_at_end", "trim_peaking_us", "baseline_v", "baseline_drift_mv",
            "csa_out_after_reset_v", "gain_mv_fc", "peaking_us", "csa_out_min_v", "csa_out_max_v")
 
@@ -154,6 +159,24 @@ def test_bench_matches_closed_form(tmp_path):
     # an ideal channel is linear
     percent, _ = pulse.nonlinearity(pulse.CHARGES_FC, pulse.read_peaks(log))
     assert percent < 0.05
+
+
+@pytest.mark.ngspice
+def test_post_script_on_standin_run_finds_no_ringing(tmp_path):
+    taus = SEARCH_CASES[MEASURED_CASE][0]
+    log, _ = run_standin(tmp_path, taus)
+    (tmp_path / pulse.LOG_NAME).write_text(log)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = loopcalc.read_figures(result.stdout, ("inl_pct", "inl_worst_fc", "ringing_pct"))
+    print(f"stand-in: ringing_pct {figures['ringing_pct']:.6g}, inl_pct {figures['inl_pct']:.6g}")
+    assert 0 <= figures["ringing_pct"] < 0.01
+    assert figures["inl_pct"] < 0.05
+
+    # the bench wrote the difference at 50 fC, a falling pulse inside the measurement window
+    times, values = pulse.read_waveform((tmp_path / pulse.WAVEFORM_NAME).read_text())
+    assert times[-1] == pytest.approx(2e-6)
+    assert 1000 * -values.min() == pytest.approx(pulse.read_peaks(log)[-1], rel=1e-3)
 
 
 @pytest.mark.ngspice
@@ -295,6 +318,136 @@ def test_nonlinearity_rejects_bad_input(charges, peaks, message):
         pulse.nonlinearity(charges, peaks)
 
 
+# RINGING
+
+def waveform_times():
+    """A 20 ns grid with extra points at fixed random times, so that the steps are not uniform; it holds the
+    peak at tau and the ends of the synthetic rebounds."""
+    grid = np.linspace(0, WAVEFORM_STOP_S, 101)
+    extra = np.random.default_rng(7).uniform(0, WAVEFORM_STOP_S, 60)
+    return np.unique(np.round(np.concatenate([grid, extra, [WAVEFORM_TAU_S, *EARLY_S, *LATE_S]]), 15))
+
+
+def crrc_magnitude(times):
+    return WAVEFORM_PEAK_V * crrc_step(times, WAVEFORM_TAU_S) / RATIO * math.e
+
+
+def with_rebound(times, magnitude, span_s, fraction):
+    """magnitude, falling after its peak, made to rise by fraction of its peak over span_s and fall again from
+    there in parallel to its old course, which puts exactly that rebound on a falling background."""
+    start, end = (int(np.flatnonzero(np.isclose(times, edge, rtol=0, atol=1e-15))[0]) for edge in span_s)
+    height = fraction * magnitude.max()
+    changed = magnitude.copy()
+    ramp = slice(start + 1, end + 1)
+    changed[ramp] = magnitude[start] + height * (times[ramp] - times[start]) / (times[end] - times[start])
+    changed[end + 1:] = magnitude[end + 1:] + magnitude[start] + height - magnitude[end]
+    if changed.max() > magnitude.max():
+        pytest.fail(f"a rebound of {fraction:g} over {span_s} rises above the peak")
+    return changed
+
+
+def waveform_text(times, values):
+    rows = "".join(f" {time:.10e} {value: .10e} \n" for time, value in zip(times, values))
+    return " time              excursion        \n" + rows
+
+
+def test_crrc_waveform_has_no_rebound():
+    times = waveform_times()
+    magnitude = crrc_magnitude(times)
+    assert np.ptp(np.diff(times)) > 10e-9
+    percent, peak = pulse.rebound(-magnitude)
+    assert percent == 0
+    assert peak == pytest.approx(-WAVEFORM_PEAK_V, rel=1e-12)
+
+
+@pytest.mark.parametrize("span_s", (EARLY_S, LATE_S), ids=("early", "late"))
+@pytest.mark.parametrize("target_pct, inside", [(0.99, True), (1.01, False)])
+def test_rebound_just_inside_and_past_one_percent(span_s, target_pct, inside):
+    times = waveform_times()
+    magnitude = with_rebound(times, crrc_magnitude(times), span_s, target_pct / 100)
+    assert magnitude.max() == pytest.approx(WAVEFORM_PEAK_V, rel=1e-12)
+    percent, _ = pulse.rebound(-magnitude)
+    assert percent == pytest.approx(target_pct, rel=1e-9)
+    assert bool(percent <= 1.0) is inside
+
+    # a rising pulse of the same shape gives the same figure
+    assert pulse.rebound(magnitude)[0] == pytest.approx(percent, rel=1e-12)
+
+
+@pytest.mark.parametrize("early_pct, late_pct", [(1.01, 0.99), (0.99, 1.01)])
+def test_rebound_takes_the_larger_of_two(early_pct, late_pct):
+    times = waveform_times()
+    magnitude = with_rebound(times, crrc_magnitude(times), EARLY_S, early_pct / 100)
+    magnitude = with_rebound(times, magnitude, LATE_S, late_pct / 100)
+    percent, _ = pulse.rebound(-magnitude)
+    assert percent == pytest.approx(max(early_pct, late_pct), rel=1e-9)
+
+
+@pytest.mark.parametrize("after_pct", (0, 0.5))
+def test_rebound_before_the_peak_does_not_count(after_pct):
+    times = waveform_times()
+    magnitude = crrc_magnitude(times)
+    if after_pct:
+        magnitude = with_rebound(times, magnitude, EARLY_S, after_pct / 100)
+
+    # a 10 % dip on the rising edge, 0.4 us to 0.6 us
+    dip = np.clip(1 - np.abs(times - 0.5e-6) / 0.1e-6, 0, None)
+    magnitude = magnitude - 0.1 * WAVEFORM_PEAK_V * dip
+    rising = magnitude[times < WAVEFORM_TAU_S]
+    assert np.max(rising - np.minimum.accumulate(rising)) > 0.09 * WAVEFORM_PEAK_V
+    percent, _ = pulse.rebound(-magnitude)
+    assert percent == pytest.approx(after_pct, rel=1e-9, abs=1e-12)
+
+
+def test_rebound_after_an_undershoot_counts():
+    times = waveform_times()
+    magnitude = crrc_magnitude(times)
+    # past the zero by 2 % of the peak at 1.5 us, back to zero at 1.7 us, then flat
+    magnitude = np.where(times > 1.3e-6, 0.0, magnitude)
+    undershoot = np.clip(1 - np.abs(times - 1.5e-6) / 0.2e-6, 0, None)
+    magnitude = magnitude - 0.02 * WAVEFORM_PEAK_V * undershoot
+    percent, _ = pulse.rebound(-magnitude)
+    assert percent == pytest.approx(2.0, rel=1e-6)
+
+
+def test_read_waveform_takes_uneven_times():
+    times = waveform_times()
+    read_times, values = pulse.read_waveform(waveform_text(times, -crrc_magnitude(times)))
+    assert read_times == pytest.approx(times, rel=1e-9)
+    assert values == pytest.approx(-crrc_magnitude(times), rel=1e-9, abs=1e-15)
+
+
+GOOD_ROWS = " time excursion\n 0 0\n 1e-06 -0.5\n 2e-06 -0.4\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "waveform file is empty"),
+    ("\n  \n", "waveform file is empty"),
+    (" time excursion\n", "0 time points"),
+    (" time excursion\n 0 0\n 1e-06 -0.5\n", "2 time points"),
+    (GOOD_ROWS.replace("time excursion", "time v(out)"), "header is 'time v(out)'"),
+    (GOOD_ROWS.replace(" time excursion\n", ""), "header is '0 0'"),
+    (GOOD_ROWS.replace("-0.5", "-0.5 -0.5"), "line 3: 3 fields"),
+    (GOOD_ROWS.replace(" 2e-06 -0.4\n", " 2e-06\n"), "line 4: 1 fields"),
+    (GOOD_ROWS.replace("-0.5", "-O.5"), "line 3: cannot read '1e-06 -O.5'"),
+    (GOOD_ROWS.replace("-0.5", "nan"), "line 3: not finite"),
+    (GOOD_ROWS.replace("2e-06", "1e-06"), "times do not rise"),
+    (GOOD_ROWS.replace("2e-06", "5e-07"), "times do not rise"),
+])
+def test_read_waveform_rejects_missing_or_garbled(text, message):
+    with pytest.raises(pulse.PulseError, match=re.escape(message)):
+        pulse.read_waveform(text)
+
+
+@pytest.mark.parametrize("values, message", [
+    ((0.0, 0.0, 0.0), "holds no pulse"),
+    ((0.0, -0.3, -0.5), "peaks at the end of its window"),
+])
+def test_rebound_rejects_no_pulse_or_late_peak(values, message):
+    with pytest.raises(pulse.PulseError, match=re.escape(message)):
+        pulse.rebound(values)
+
+
 # LOG LINES AND POST SCRIPT
 
 def peak_lines(peaks=None):
@@ -331,22 +484,54 @@ def run_post(folder):
                           text=True, timeout=60)
 
 
-def test_post_prints_nonlinearity(tmp_path):
+def write_waveform(folder, peak_v=WAVEFORM_PEAK_V, rebound_pct=0.0):
+    times = waveform_times()
+    magnitude = crrc_magnitude(times) * peak_v / WAVEFORM_PEAK_V
+    if rebound_pct:
+        magnitude = with_rebound(times, magnitude, LATE_S, rebound_pct / 100)
+    (folder / pulse.WAVEFORM_NAME).write_text(waveform_text(times, -magnitude))
+
+
+def test_post_prints_nonlinearity_and_ringing(tmp_path):
     peaks = {charge: SLOPE_MV_FC * charge for charge in pulse.CHARGES_FC}
     peaks[50] = 495.0
     (tmp_path / pulse.LOG_NAME).write_text("gain_mv_fc = 10\n" + peak_lines(peaks))
+    write_waveform(tmp_path, peak_v=0.495, rebound_pct=1.01)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = loopcalc.read_figures(result.stdout, ("inl_pct", "inl_worst_fc"))
+    figures = loopcalc.read_figures(result.stdout, ("inl_pct", "inl_worst_fc", "ringing_pct"))
     assert figures["inl_worst_fc"] == 50
     assert figures["inl_pct"] == pytest.approx(pulse.nonlinearity(pulse.CHARGES_FC, list(peaks.values()))[0],
                                                rel=1e-5)
+    assert figures["ringing_pct"] == pytest.approx(1.01, rel=1e-5)
 
 
 @pytest.mark.parametrize("log", [None, "", "peak_5fc_mv = 50\n", peak_lines().replace("= 200.0", "= 2OO")])
 def test_post_fails_without_figures(tmp_path, log):
     if log is not None:
         (tmp_path / pulse.LOG_NAME).write_text(log)
+    write_waveform(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "pulse post script" in result.stderr
+
+
+@pytest.mark.parametrize("waveform", [
+    None,
+    "",
+    " time excursion\n",
+    " time excursion\n 0 0\n 1e-06 -0.5\n 2e-06 -0.4 -0.4\n",
+    " time excursion\n 0 0\n 1e-06 -0.5\n 2e-0",
+    " time excursion\n 0 0\n 1e-06 -0.5\n 2e-06 -0.4\x00\n",
+    " time excursion\n 0 0\n 1e-06 0.0\n 2e-06 0.0\n",
+    # the 10 fC pulse in place of the 50 fC one
+    " time excursion\n 0 0\n 1e-06 -0.1\n 2e-06 -0.08\n",
+], ids=("missing", "empty", "header_only", "three_fields", "truncated", "nul", "flat", "other_charge"))
+def test_post_fails_on_missing_or_garbled_waveform(tmp_path, waveform):
+    (tmp_path / pulse.LOG_NAME).write_text(peak_lines())
+    if waveform is not None:
+        (tmp_path / pulse.WAVEFORM_NAME).write_text(waveform)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""

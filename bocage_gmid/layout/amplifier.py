@@ -1,7 +1,8 @@
 from dataclasses import dataclass, field
 
 from . import devices, sizes as sizing
-from .draw import CAP_CLEARANCE_UNITS, M3_PAD_UNITS, Drawing, metal4_stack, via1, via2
+from .draw import (CAP_CLEARANCE_UNITS, M3_PAD_UNITS, Drawing, drain_source_straps, gate_bar, metal4_stack, via1,
+                   via2)
 from .geometry import Rect, bounding, units
 from .magfile import LayoutError
 
@@ -40,11 +41,6 @@ TRUNK_UNITS = units(0.32)
 TRUNK_PITCH_UNITS = units(0.6)
 VERTICAL_UNITS = units(0.4)
 VERTICAL_PITCH_UNITS = units(0.8)
-STRAP_UNITS = units(0.28)
-WIDE_STRAP_UNITS = units(0.6)
-STRAP_SPACING_UNITS = units(0.14)
-VIA_TO_DIFFUSION_EDGE_UNITS = units(0.16)
-GATE_BAR_UNITS = units(0.35)
 GRID_UNITS = 10
 
 
@@ -87,34 +83,9 @@ def straps(drawing, placed, facing_down):
     """Join each device's drain and source columns on metal2 and its gates on metal1."""
     device = placed.geometry
     drain, gate, source = placed.nets
-    diffusion = device.diffusion
-    height = diffusion.height
-    strap = min(max(STRAP_UNITS, height // 5 // 2 * 2), WIDE_STRAP_UNITS)
-    inset = max(VIA_TO_DIFFUSION_EDGE_UNITS, strap // 2)
-    low, high = diffusion.y1 + inset, diffusion.y2 - inset
-    if high - low < strap + STRAP_SPACING_UNITS:
-        raise LayoutError(f"{placed.name}: diffusion of {height / 200:.2f} um is too narrow for two straps")
-    first = max(low, diffusion.y1 + height // 3)
-    second = min(high, diffusion.y1 + 2 * height // 3)
-    if second - first < strap + STRAP_SPACING_UNITS:
-        first, second = low, high
-    near, far = (first, second) if facing_down else (second, first)
-    columns = device.columns
     span = (device.bbox.x1 + EDGE_UNITS, device.bbox.x2 - EDGE_UNITS)
-    for net, y, parity in ((source, near, 0), (drain, far, 1)):
-        bar = drawing.paint("metal2", Rect(span[0], y - strap // 2, span[1], y + strap // 2))
-        placed.links.setdefault(net, []).append(("metal2", bar))
-        for column in columns[parity::2]:
-            via1(drawing, column.center_x, y, height=strap - 12)
-    pads = device.bottom_gates if facing_down else device.top_gates
-    if not pads:
-        raise LayoutError(f"{placed.name}: generator drew no gate contacts on the channel side")
-    if facing_down:
-        bar = Rect(span[0], pads[0].y2 - GATE_BAR_UNITS, span[1], pads[0].y2)
-    else:
-        bar = Rect(span[0], pads[0].y1, span[1], pads[0].y1 + GATE_BAR_UNITS)
-    drawing.paint("metal1", bar)
-    placed.links.setdefault(gate, []).append(("metal1", bar))
+    drain_source_straps(drawing, device, span, source, drain, placed.links, placed.name, source_below=facing_down)
+    gate_bar(drawing, device, span, gate, placed.links, placed.name, channel_below=facing_down)
     for ring in device.ring_metal:
         placed.links.setdefault(source, []).append(("metal1", ring))
 

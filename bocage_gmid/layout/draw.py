@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
-from .geometry import centered, units
+from .geometry import Rect, centered, units
+from .magfile import LayoutError
 
 VIA1_UNITS = 52
 VIA2_UNITS = 56
@@ -9,6 +10,11 @@ VIA4_UNITS = 236
 M5_PAD_UNITS = 320
 M3_PAD_UNITS = units(0.5)
 CAP_CLEARANCE_UNITS = units(1.34) + 10  # capm.11, unrelated metal3 to the MiM
+STRAP_UNITS = units(0.28)
+WIDE_STRAP_UNITS = units(0.6)
+STRAP_SPACING_UNITS = units(0.14)
+VIA_TO_DIFFUSION_EDGE_UNITS = units(0.16)
+GATE_BAR_UNITS = units(0.35)
 
 
 @dataclass
@@ -95,3 +101,41 @@ def metal5_stack(drawing, x, y):
     """From metal2 up to metal5."""
     metal4_stack(drawing, x, y)
     via4(drawing, x, y)
+
+
+def drain_source_straps(drawing, device, span, source, drain, links, name, source_below=True):
+    """Source and drain columns on two metal2 bars across span, the source's bar the lower one if source_below."""
+    diffusion = device.diffusion
+    height = diffusion.height
+    columns = device.columns
+    strap = min(max(STRAP_UNITS, height // 5 // 2 * 2), WIDE_STRAP_UNITS)
+    inset = max(VIA_TO_DIFFUSION_EDGE_UNITS, strap // 2)
+    low, high = diffusion.y1 + inset, diffusion.y2 - inset
+    if high - low < strap + STRAP_SPACING_UNITS:
+        raise LayoutError(f"{name}: diffusion of {height / 200:.2f} um is too narrow for two straps "
+                          f"across {len(columns) - 1} fingers")
+
+    # rows at the thirds or the edges
+    first = max(low, diffusion.y1 + height // 3)
+    second = min(high, diffusion.y1 + 2 * height // 3)
+    if second - first < strap + STRAP_SPACING_UNITS:
+        first, second = low, high
+    source_y, drain_y = (first, second) if source_below else (second, first)
+
+    for net, y, parity in ((source, source_y, 0), (drain, drain_y, 1)):
+        bar = drawing.paint("metal2", Rect(span[0], y - strap // 2, span[1], y + strap // 2))
+        links.setdefault(net, []).append(("metal2", bar))
+        for column in columns[parity::2]:
+            via1(drawing, column.center_x, y, height=strap - 12)
+
+
+def gate_bar(drawing, device, span, gate, links, name, channel_below):
+    """A metal1 bar across span over the gate contacts on the channel side."""
+    pads = device.bottom_gates if channel_below else device.top_gates
+    if not pads:
+        raise LayoutError(f"{name}: generator drew no gate contacts on the channel side")
+    if channel_below:
+        bar = Rect(span[0], pads[0].y2 - GATE_BAR_UNITS, span[1], pads[0].y2)
+    else:
+        bar = Rect(span[0], pads[0].y1, span[1], pads[0].y1 + GATE_BAR_UNITS)
+    links.setdefault(gate, []).append(("metal1", drawing.paint("metal1", bar)))

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from . import devices, sizes as sizing
-from .draw import VIA1_UNITS, Drawing, metal4_stack, via1, via2, via4
+from .draw import VIA1_UNITS, Drawing, drain_source_straps, gate_bar, metal4_stack, via1, via2, via4
 from .feedback import chain_joins
 from .geometry import Rect, bounding, units
 from .magfile import LayoutError
@@ -97,11 +97,6 @@ VERTICAL_UNITS = units(0.4)
 VERTICAL_PITCH_UNITS = units(0.8)
 LINE_CLEARANCE_UNITS = 50  # half a via2 pad and a grid step
 GRID_UNITS = 10
-STRAP_UNITS = units(0.28)
-WIDE_STRAP_UNITS = units(0.6)
-STRAP_SPACING_UNITS = units(0.14)
-VIA_TO_DIFFUSION_EDGE_UNITS = units(0.16)
-GATE_BAR_UNITS = units(0.35)
 SINGLE_BAR_UNITS = 70  # covers the via pads on it
 END_VIA_INSET_UNITS = 80
 
@@ -290,30 +285,11 @@ def mos_straps(drawing, item, channel_below):
         link(item, item.nets["drain"], "metal2",
              drawing.paint("metal2", Rect(drain.center_x - VIA1_UNITS // 2, y - half, x2, y + half)))
     else:
-        height = diffusion.height
-        strap = min(max(STRAP_UNITS, height // 5 // 2 * 2), WIDE_STRAP_UNITS)
-        inset = max(VIA_TO_DIFFUSION_EDGE_UNITS, strap // 2)
-        low, high = diffusion.y1 + inset, diffusion.y2 - inset
-        if high - low < strap + STRAP_SPACING_UNITS:
-            raise LayoutError(f"{CELL}: {item.name}: diffusion of {height / 200:.2f} um is too narrow for two "
-                              f"straps across {len(columns) - 1} fingers")
-        first = max(low, diffusion.y1 + height // 3)
-        second = min(high, diffusion.y1 + 2 * height // 3)
-        if second - first < strap + STRAP_SPACING_UNITS:
-            first, second = low, high
-        for net, y, parity in ((item.nets["source"], first, 0), (item.nets["drain"], second, 1)):
-            link(item, net, "metal2", drawing.paint("metal2", Rect(x1, y - strap // 2, x2, y + strap // 2)))
-            for column in columns[parity::2]:
-                via1(drawing, column.center_x, y, height=strap - 12)
+        drain_source_straps(drawing, device, item.slot, item.nets["source"], item.nets["drain"], item.links,
+                            f"{CELL}: {item.name}")
 
-    pads = device.bottom_gates if channel_below else device.top_gates
-    if not pads:
-        raise LayoutError(f"{CELL}: {item.name}: generator drew no gate contacts on the channel side")
-    if channel_below:
-        bar = Rect(x1, pads[0].y2 - GATE_BAR_UNITS, x2, pads[0].y2)
-    else:
-        bar = Rect(x1, pads[0].y1, x2, pads[0].y1 + GATE_BAR_UNITS)
-    link(item, item.nets["gate"], "metal1", drawing.paint("metal1", bar))
+    gate_bar(drawing, device, item.slot, item.nets["gate"], item.links, f"{CELL}: {item.name}",
+             channel_below=channel_below)
     ring_straps(drawing, item)
 
 

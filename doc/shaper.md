@@ -62,9 +62,9 @@ The pulse bench's CPU time a run and the faults stage's CPU time are in the note
 - The trim's eight codes cover the process spread of Rs·Cd from about 0.79 to 1.37 times its tt value. ss lies inside (code 0 is the nearest, 0.956 µs at 27 °C, so the flag is raised) and ff lies beyond code 7 (0.946 µs). Both stay well inside the peaking row. The trim's middle was set from two figures of the extracted `front` at tt (the peaking time over Rs·Cd and the gain over its ideal value), which the plan carries as `peaking_over_tau` and `gain_over_ideal`.
 - ngspice applies no temperature coefficient to res_xhigh_po, so no bench shows the drift of τ with temperature (about +17 % at -40 °C and -17 % at 100 °C in silicon). The trim code chosen at 27 °C leaves that drift, which the peaking row must absorb. The crossing runs come later.
 - The kit's `ss` section has nominal resistors and capacitors. signoff's ss corner sets them high itself. A study at ss, -40 °C with `.lib ... ss` (the shaper trim study) therefore runs with nominal passives.
-- At a 50 fC charge with a 10 ns edge, `csa_out` first dips below ground for a few tens of nanoseconds (to -0.094 V at ff), because of the right-half-plane zero of the CSA's Miller compensation, and then overshoots to about 1.03 V before it settles at the reset level plus Q/Cf. The dip forward-biases the drain junctions at `csa_out` by less than 0.1 V. The peak at `out` and the nonlinearity do not show it.
+- At a 50 fC charge with a 10 ns edge, `csa_out` first dips below ground for a few tens of nanoseconds (to -0.094 V at ff), because of the right-half-plane zero of the CSA's Miller compensation, and then overshoots to about 1.03 V before it settles at the reset level plus Q/Cf. The dip forward-biases the drain junctions at `csa_out` by less than 0.1 V. At `out` it shows as an excursion of about 30 mV above the baseline about 75 ns after the charge, before the pulse. The peak, the nonlinearity and the ringing figure do not count it.
 - An unused trim segment leaves its switch node floating, set only by leakage. The benches give those nodes a start value at their switched-on level.
 - The pulse bench uses Gear integration with a 20 ns step. The trapezoidal rule rang at `out`, sample to sample, after the shaper reset opened, and a 40 ns step let Newton settle at ff on a state with `out` above `vdd` during the CSA's overshoot.
-- The pulse bench prints no ringing figure of the shaper OTA. The plan holds the shaper loop at 60° or more at unity feedback at every corner (65.3° at ff, 100 °C is the least), and the shaper amplifier study at tt finds no excursion above the baseline after the pulse.
+- The pulse bench prints `ringing_pct`, the largest rebound of the 50 fC pulse after its peak over the peak, and a project row holds it at 1 % or less at every corner. It was 0 at tt, ss and ff and in the 40 samples at each corner in `signoff sim` runs on the extracted `front` before the CI run above. The plan holds the shaper loop at 60° or more at unity feedback at every corner (65.3° at ff, 100 °C is the least). The comparator's ringing comes with the discriminator.
 - The shaper amplifier's noise term is 73.2 e- at tt in the plan, larger than that of Rs and Rf (49.9 e-), because its noise reaches `out` up to the loop's crossover and beyond (the design plan note, section Noise of the shaper).
 - Magic's extraction of `front` adds wiring capacitance across Cf (6.1 fF, most of it the metal4 over metal3 of the MiM inside `csa_fb`) and across Cd2 (61.7 fF), which lowers the gain about 9 % below the schematic (9.94 mV/fC at tt against 10.9 mV/fC on the schematic in the nominal run of the doubled-Rf test) and lengthens the peak. The plan's two back-annotated figures take both into account.
