@@ -6,28 +6,28 @@ CI runs `bash .ci/run` on a clean clone of main. Each step prints its wall time 
 
 Commit fb66b02 added the shaper, `front`, the pulse bench and the `cf_doubled` and `shaper_r_doubled` faults. CI now also prints, after the sign-off step, the CPU time of the loop and pulse benches and of the faults stage's bench runs, read by `make bench-times` from the `Total analysis time` line that each bench prints at its end (`rusage time` in ngspice). That figure leaves out the model load and parse of each run, about 0.6 s, and the faults stage's rebuilds and extractions, so the sign-off step's own CPU time is the upper bound. `tests/test_runtime.py` holds the analysis time of one ngspice run within 30 % of the CPU time that the kernel charges to the process (1.678 s against 1.696 s in its run).
 
-The run below was made on commit fb66b02 from a fresh clone beside the shared folder, with an empty HOME and `CI=true`, on all 8 cores. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and exit 0.
+Both runs below were made on commit fb66b02, each from a fresh clone beside the shared folder, with an empty HOME and `CI=true`, one after the other on the same 8-core machine. The first ran on all 8 cores. The second was held to two cores with `taskset -c 0,1`, while other simulations of ours ran on the machine for part of its sign-off step, so its wall time there is an upper bound. Both ended with `SIGNOFF OPEN`, every failing item on the pending list, and exit 0.
 
-| Step | 8 cores, wall (s) | 8 cores, CPU (s) |
-|---|---|---|
-| packages | 2 | 2.4 |
-| tables (with the Python environment) | 133 | 389.1 |
-| table-checks | 3 | 3.8 |
-| calibration | 13 | 48.3 |
-| plan (now with the shaper) | 81 | 82.4 |
-| tests | 184 | 194.2 |
-| views | 5 | 7.3 |
-| signoff | 319 | 1025.8 |
-| bench-times | 1 | 2.0 |
-| **all steps** | **741** | **1755.5** |
-
-| Part of the sign-off step | Runs | ngspice analysis CPU (s) | A run (s) | Budget line (CPU-minutes) |
+| Step | 8 cores, wall (s) | 8 cores, CPU (s) | 2 cores, wall (s) | 2 cores, CPU (s) |
 |---|---|---|---|---|
-| loop bench | 43 | 16.7 | 0.39 | 2 |
-| pulse bench | 43 | 222.7 | 5.18 | 11 |
-| faults stage, bench runs | 120 | 412.3 | 3.44 | 21 |
+| packages | 2 | 2.4 | 2 | 2.0 |
+| tables (with the Python environment) | 133 | 389.1 | 201 | 331.0 |
+| table-checks | 3 | 3.8 | 3 | 3.0 |
+| calibration | 13 | 48.3 | 29 | 56.8 |
+| plan (now with the shaper) | 81 | 82.4 | 87 | 87.7 |
+| tests | 184 | 194.2 | 193 | 197.4 |
+| views | 5 | 7.3 | 7 | 6.9 |
+| signoff | 319 | 1025.8 | 550 | 1047.7 |
+| bench-times | 1 | 2.0 | 1 | 0.8 |
+| **all steps** | **741** | **1755.5** | **1073** | **1733.3** |
 
-The whole run used 29.3 CPU-minutes. The pulse bench takes 3.7 CPU-minutes of its 11, at 5.2 s of analysis a run against the architecture's aim of about 15 s. The faults stage's 80 pulse runs and 40 loop runs take 6.9 CPU-minutes of analysis, and the stage took 270 s of wall time on 8 cores.
+| Part of the sign-off step | Runs | 8 cores: analysis CPU (s), a run | 2 cores: analysis CPU (s), a run | Budget line (CPU-minutes) |
+|---|---|---|---|---|
+| loop bench | 43 | 16.7, 0.39 | 16.1, 0.37 | 2 |
+| pulse bench | 43 | 222.7, 5.18 | 227.5, 5.29 | 11 |
+| faults stage, bench runs | 120 | 412.3, 3.44 | 438.2, 3.65 | 21 |
+
+The whole run used 29.3 CPU-minutes on 8 cores and 28.9 on two, and the two-core run took 17.9 minutes, inside the 60-minute limit. The pulse bench takes 3.7 CPU-minutes of its 11, at 5.2 s of analysis a run against the architecture's aim of about 15 s. The faults stage's 80 pulse runs and 40 loop runs take 6.9 CPU-minutes of analysis, and the stage took 270 s of wall time on 8 cores. The ringing figure of the pulse bench came after these runs. In three runs each of the tt nominal alone, the bench's analysis took 4.27 s to 4.95 s before it and 4.26 s to 4.41 s after.
 
 ## Two runs on commit 34eecf3
 
