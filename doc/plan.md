@@ -112,5 +112,5 @@ The m8 diode's noise reaches `out` through ms7 with the mirror ratio of 12, but 
 ### Open points of the shaper
 
 - The discriminator's input at `out` is taken as 0.1 pF until it is built. It enters the phase margin and the amplifier's ENC term.
-- The `vref_sh` reference is not built. Its whole spread must fit 0.901 V to 1.027 V, a ratio of 1.14.
+- The `vref_sh` reference is not built. Its whole spread must fit 0.901 V to 1.027 V, a ratio of 1.14. The vref_sh candidates study (Studies) ran six simple vss-referred circuits over the five corners at 1.60 V, the resistor corners and the xhigh_po temperature factor applied by hand, with mismatch estimated by hand. An nfet at its zero-temperature-coefficient point with its VGS scaled by a ratio of xhigh_po resistors spans 0.910 V to 1.018 V and rejects ripple by about 40 dB, but its estimated 3σ mismatch of about 11.5 mV at the study's sizes is 2 mV more than its margin, and a VGS plus PTAT circuit spans 0.924 V to 0.999 V with about 30 dB of rejection. A window about 20 mV wider, mainly a lower bottom at ff and 100 °C, would leave room for either.
 - Rz sits at the shortest segment that Magic draws clean, above the candidate's Rz·gm6 at tt.
