@@ -70,8 +70,9 @@ def load_config(path):
         for key, value in config[section].items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise PlanError(f"{path}: [{section}] {key} = {value!r} is not a number")
-    from . import shaper  # shaper imports this module's helpers, so it is loaded here
+    from . import reference, shaper  # both import this module's helpers, so they are loaded here
     shaper.check_config(config, path)
+    reference.check_config(config, path)
     return config
 
 
@@ -746,8 +747,8 @@ def plan_report(config, row, sizes, timings):
 # MAIN
 
 def run(config_path, luts, out, sizes_path):
-    from . import shaper
-    config = load_config(config_path)
+    from . import reference, shaper
+    config = reference.noise_config(load_config(config_path))
     tables = load_tables(config, luts)
     sweeps = shaper.load_sweeps(config, luts)
     out = Path(out)
@@ -776,6 +777,11 @@ def run(config_path, luts, out, sizes_path):
     sizes["capacitors"].update(capacitors)
     sizes["resistors"].update(resistors)
     sizes["estimates"].update(estimates, enc_shaper_resistors_e=float(result["enc_shaper_e"]))
+    devices, resistors, capacitors, estimates = reference.sizes_entries(config, row["vref_csa_v"])
+    sizes["devices"].update(devices)
+    sizes["resistors"].update(resistors)
+    sizes["capacitors"].update(capacitors)
+    sizes["estimates"].update(estimates)
     start = time.monotonic()
     columns = forward(config, tables)
     forward_seconds = time.monotonic() - start

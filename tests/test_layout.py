@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from bocage_gmid import layout
-from bocage_gmid.layout import amplifier, devices, feedback, front, magfile, magic, shaper, sizes as sizing
+from bocage_gmid.layout import (amplifier, devices, draw, feedback, front, magfile, magic, reference, shaper,
+                                sizes as sizing)
 from bocage_gmid.layout.draw import Drawing
 from bocage_gmid.layout.geometry import Rect
 
@@ -15,6 +16,14 @@ SIZES = Path(__file__).parent.parent / "design" / "sizes.json"
 
 def project_sizes():
     return json.loads(SIZES.read_text())
+
+
+def reference_sizes():
+    """The project's sizes with the csa_reference entries of the provisional case."""
+    sizes = project_sizes()
+    for kind, entries in json.loads((CASES / "layout_reference_sizes.json").read_text()).items():
+        sizes[kind].update(entries)
+    return sizes
 
 
 # MAG READER
@@ -209,6 +218,33 @@ def test_shaper_devices_share_one_generated_cell_per_size_entry():
     assert dict(wanted["rs"].parameters)["nx"] == project_sizes()["resistors"]["rs"]["segments"]
 
 
+@pytest.mark.parametrize("kind, name, what", [("devices", "mr2", "device"), ("resistors", "rfilter", "resistor"),
+                                              ("resistors", "rlevel", "resistor"),
+                                              ("capacitors", "cfilter", "capacitor")])
+def test_missing_reference_entry_fails_with_its_name(kind, name, what):
+    sizes = reference_sizes()
+    del sizes[kind][name]
+    with pytest.raises(magfile.LayoutError, match=f"no {what} '{name}', which csa_reference needs"):
+        reference.requests(sizes)
+
+
+@pytest.mark.parametrize("kind, name, key", [("devices", "mr1", "l_um"), ("resistors", "rfilter", "segments"),
+                                             ("capacitors", "cfilter", "w_um")])
+def test_incomplete_reference_entry_fails_with_its_name(kind, name, key):
+    sizes = reference_sizes()
+    del sizes[kind][name][key]
+    with pytest.raises(magfile.LayoutError, match=f"'{name}' in the sizes has no {key}"):
+        reference.requests(sizes)
+
+
+@pytest.mark.parametrize("count", [0, 2.5, "many"])
+def test_bad_filter_squares_fail(count):
+    sizes = reference_sizes()
+    sizes["capacitors"]["cfilter"]["instances"] = count
+    with pytest.raises(magfile.LayoutError, match="csa_reference: 'cfilter' asks for"):
+        reference.requests(sizes)
+
+
 # CAPACITOR ARRAY
 
 def plate(width, height):
@@ -218,10 +254,10 @@ def plate(width, height):
 
 
 def test_pack_keeps_capacitors_apart_and_inside():
-    caps = [shaper.Cap(name, name, plate(width, height), "x", "in")
+    caps = [draw.Cap(name, name, plate(width, height), "x", "in")
             for name, width, height in (("big", 5000, 5000), ("small", 2000, 1500), ("mid", 3000, 3000))]
-    origins = shaper.pack(caps, 9000, [(0, 9000, 0)])
-    boxes = [Rect(x, y, x + shaper.footprint(cap.geometry)[0], y + shaper.footprint(cap.geometry)[1])
+    origins = draw.pack("shaper", caps, 9000, [(0, 9000, 0)])
+    boxes = [Rect(x, y, x + draw.footprint(cap.geometry)[0], y + draw.footprint(cap.geometry)[1])
              for cap, (x, y) in zip(caps, origins)]
     assert all(0 <= box.x1 and box.x2 <= 9000 for box in boxes)
     for i, first in enumerate(boxes):
@@ -230,30 +266,30 @@ def test_pack_keeps_capacitors_apart_and_inside():
 
 
 def test_pack_sits_on_the_lower_side_of_the_skyline():
-    cap = shaper.Cap("c", "c", plate(2000, 2000), "x", "in")
-    assert shaper.pack([cap], 9000, [(0, 4000, 900), (4000, 9000, 300)]) == [(4000, 300)]
-    assert shaper.pack([cap], 9000, [(0, 4000, 300), (4000, 9000, 900)]) == [(0, 300)]
+    cap = draw.Cap("c", "c", plate(2000, 2000), "x", "in")
+    assert draw.pack("shaper", [cap], 9000, [(0, 4000, 900), (4000, 9000, 300)]) == [(4000, 300)]
+    assert draw.pack("shaper", [cap], 9000, [(0, 4000, 300), (4000, 9000, 900)]) == [(0, 300)]
 
 
 def test_capacitor_wider_than_the_array_fails():
-    cap = shaper.Cap("huge", "huge", plate(6000, 2000), "x", "in")
+    cap = draw.Cap("huge", "huge", plate(6000, 2000), "x", "in")
     with pytest.raises(magfile.LayoutError, match="capacitor huge is wider than the array"):
-        shaper.pack([cap], 5000, [(0, 5000, 0)])
+        draw.pack("shaper", [cap], 5000, [(0, 5000, 0)])
 
 
 def test_column_reuses_its_own_net_and_keeps_the_pitch_to_others():
     columns = [(1000, "x", 0), (2000, "in", 0)]
-    assert shaper.choose_column(columns, "x", 500, 1500) == 1000
-    assert shaper.choose_column(columns, "sd0", 500, 4000) == 2640
-    assert shaper.choose_column(columns, "sd0", 500, 2600) is None
+    assert draw.choose_column(columns, "x", 500, 1500) == 1000
+    assert draw.choose_column(columns, "sd0", 500, 4000) == 2640
+    assert draw.choose_column(columns, "sd0", 500, 2600) is None
 
 
 def test_stacked_capacitors_take_columns_beside_each_other():
-    lower = shaper.Cap("lower", "lower", plate(6000, 3000), "x", "in")
-    upper = shaper.Cap("upper", "upper", devices.shifted(plate(6000, 3000), 0, 4000), "x", "sd0")
-    columns = shaper.assign_columns([lower, upper])
+    lower = draw.Cap("lower", "lower", plate(6000, 3000), "x", "in")
+    upper = draw.Cap("upper", "upper", devices.shifted(plate(6000, 3000), 0, 4000), "x", "sd0")
+    columns = draw.assign_columns("shaper", [lower, upper])
     xs = sorted(x for x, _, _ in columns)
-    assert len(columns) == 3 and all(b - a >= shaper.COLUMN_PITCH_UNITS for a, b in zip(xs, xs[1:]))
+    assert len(columns) == 3 and all(b - a >= draw.COLUMN_PITCH_UNITS for a, b in zip(xs, xs[1:]))
     assert lower.terminals["top"] == upper.terminals["top"]
 
 
@@ -263,22 +299,22 @@ def test_tracks_share_a_track_only_when_apart_and_keep_digital_nets_at_the_edge(
     spans = {"x": (0, 1000), "sd0": (0, 1000), "sd1": (2000, 3000), "trim0": (0, 3000), "trim0_b": (0, 3000),
              "vdd": (0, 3000)}
     above = {net: 0.5 for net in spans}
-    index, count = shaper.tracks(spans, above)
+    index, count = draw.tracks(spans, above, shaper.TRACK_GROUPS)
     assert index["sd0"] == index["sd1"] and index["x"] != index["sd0"]
     assert index["trim0_b"] == 0 and index["vdd"] == 1 and index["x"] == 2 and index["trim0"] == count - 1
 
 
 def test_tracks_put_nets_used_above_first():
     spans = {"nd": (0, 1000), "ns": (0, 1000)}
-    assert shaper.tracks(spans, {"nd": 1.0, "ns": 0.0})[0] == {"nd": 0, "ns": 1}
-    assert shaper.tracks(spans, {"nd": 0.0, "ns": 1.0})[0] == {"nd": 1, "ns": 0}
+    assert draw.tracks(spans, {"nd": 1.0, "ns": 0.0}, shaper.TRACK_GROUPS)[0] == {"nd": 0, "ns": 1}
+    assert draw.tracks(spans, {"nd": 0.0, "ns": 1.0}, shaper.TRACK_GROUPS)[0] == {"nd": 1, "ns": 0}
 
 
 def test_free_position_shares_a_line_of_the_same_net_only():
     taken = [(1000, 0, 500, "in")]
-    assert shaper.free_position(1100, 0, 3000, (0, 500), taken, "in") == 1000
-    assert shaper.free_position(1100, 0, 3000, (0, 500), taken, "sd0") == 1160
-    assert shaper.free_position(1000, 900, 1100, (0, 500), taken, "sd0") is None
+    assert draw.free_position(1100, 0, 3000, (0, 500), taken, "in") == 1000
+    assert draw.free_position(1100, 0, 3000, (0, 500), taken, "sd0") == 1160
+    assert draw.free_position(1000, 900, 1100, (0, 500), taken, "sd0") is None
 
 
 # ROUTING
@@ -364,6 +400,51 @@ def test_shaper_is_drawn_with_its_ports(tmp_path):
     assert {text for _, text in cell.labels} == set(shaper.PORTS)
     names = {use[1] for use in cell.uses}
     assert {"xmrx", "xrs", "xrf", "xrz", "xccs_0", "xcd_fixed_1", "xminvp_trim2"} <= names
+
+
+def covered(rect, caps):
+    return [cap for cap in caps if rect.x1 < cap.cap.x2 and cap.cap.x1 < rect.x2 and rect.y1 < cap.cap.y2
+            and cap.cap.y1 < rect.y2]
+
+
+def check_reference(cell, folder, squares):
+    assert {text for _, text in cell.labels} == set(reference.PORTS)
+    assert {text for layer, text in cell.labels if layer.startswith("metal")} == set(reference.PORTS)
+    names = {use[1] for use in cell.uses}
+    assert {"xmr1", "xmr2", "xmr3", "xrlevel", "xrfilter"} <= names
+    assert {name for name in names if name.startswith("xcfilter")} == {f"xcfilter_{i}" for i in range(squares)}
+
+    # one n-well, over both p-channel devices
+    wells = cell.rects("nwell")
+    pfets = [placement for placement in cell.placements if placement[1] in ("xmr2", "xmr3")]
+    assert len(wells) == 1 and all(wells[0].x1 <= transform[2] <= wells[0].x2 for _, _, transform, _ in pfets)
+
+    # over the MiM only metal5, and the metal4 of each top plate's own contact
+    square = devices.mim(magfile.read(folder / "csa_reference_cfilter.mag"))
+    caps = [devices.shifted(square, transform[2], transform[5]) for child, _, transform, _ in cell.placements
+            if child == "csa_reference_cfilter"]
+    for layer in ("metal1", "metal2", "metal3"):
+        assert not [rect for rect in cell.rects(layer) if covered(rect, caps)]
+    for rect in cell.rects("metal4"):
+        assert all(cap.top.x1 <= rect.x1 and rect.x2 <= cap.top.x2 for cap in covered(rect, caps))
+
+
+def test_reference_is_drawn_from_the_provisional_sizes(tmp_path):
+    sizes = reference_sizes()
+    _, cell = layout.build_cell("csa_reference", sizes, tmp_path)
+    check_reference(cell, tmp_path, sizes["capacitors"]["cfilter"]["instances"])
+    chain = magfile.read(tmp_path / "csa_reference_rfilter.mag").parameters()
+    assert int(chain["nx"]) == sizes["resistors"]["rfilter"]["segments"]
+
+
+def test_reference_follows_more_segments_and_squares(tmp_path):
+    sizes = reference_sizes()
+    sizes["resistors"]["rfilter"]["segments"] = 48
+    sizes["resistors"]["rlevel"]["segments"] = 2
+    sizes["capacitors"]["cfilter"]["instances"] = 11
+    _, cell = layout.build_cell("csa_reference", sizes, tmp_path)
+    check_reference(cell, tmp_path, 11)
+    assert magfile.read(tmp_path / "csa_reference_rfilter.mag").parameters()["nx"] == "48"
 
 
 def test_front_needs_its_subcells(tmp_path):

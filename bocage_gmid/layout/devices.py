@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from . import magfile
+from . import magfile, sizes as sizing
 from .geometry import Rect, bounding, components, touching
 from .magfile import LayoutError
 
@@ -35,6 +35,29 @@ class DeviceRequest:
 def request(cell, model, **parameters):
     generator = model if model.startswith(KIT_PREFIX) else KIT_PREFIX + model
     return DeviceRequest(cell, generator, tuple(parameters.items()))
+
+
+def row_requests(cell, transistors, chains, capacitors, sizes, optional_caps):
+    """One generated cell per size entry of the transistors (instance -> entry, drain, gate, source, body), the
+    chains and the capacitors; with optional_caps a capacitor missing from the sizes is left out."""
+    wanted = {}
+    for key in dict.fromkeys(entry for entry, *_ in transistors.values()):
+        device = sizing.mos(sizes, key, cell)
+        sizing.instances(device, key, cell)
+        if not isinstance(device["nf"], int) or device["nf"] < 1:
+            raise LayoutError(f"{cell}: device '{key}' asks for nf={device['nf']!r}, expected a whole number")
+        wanted[key] = request(f"{cell}_{key}", device["model"], w=device["w_um"], l=device["l_um"],
+                              nf=device["nf"], guard=1, topc=1, botc=0, viagb=100)
+    for key in chains:
+        chain = sizing.resistor(sizes, key, cell)
+        wanted[key] = request(f"{cell}_{key}", chain["model"], w=chain["w_um"], l=chain["l_um"],
+                              nx=sizing.segments(chain, key, cell), guard=1, viagb=100)
+    for key in capacitors:
+        if key in sizes["capacitors"] or not optional_caps:
+            cap = sizing.capacitor(sizes, key, cell)
+            sizing.instances(cap, key, cell)
+            wanted[key] = request(f"{cell}_{key}", cap["model"], w=cap["w_um"], l=cap["l_um"])
+    return wanted
 
 
 def script(requests):

@@ -1,5 +1,5 @@
 from . import devices, sizes as sizing
-from .draw import CAP_CLEARANCE_UNITS, M3_PAD_UNITS, Drawing, metal4_stack, via1, via2
+from .draw import CAP_CLEARANCE_UNITS, M3_PAD_UNITS, Drawing, chain_joins, metal4_stack, via1, via2
 from .geometry import Rect, units
 from .magfile import LayoutError
 
@@ -28,21 +28,6 @@ def requests(sizes):
                                 nx=chain["segments"], guard=1, viagt=100),
         "cf": devices.request(f"{CELL}_cf", feedback["model"], w=feedback["w_um"], l=feedback["l_um"]),
     }
-
-
-def chain_joins(drawing, chain):
-    """Join the segments in series, alternating ends, and return the two free ends."""
-    count = len(chain.top_ends)
-    for index in range(count - 1):
-        ends = chain.top_ends if index % 2 == 0 else chain.bottom_ends
-        first, second = ends[index], ends[index + 1]
-        if index % 2 == 0:
-            drawing.paint("metal1", Rect(first.x1, first.y2 - 100, second.x2, first.y2))
-        else:
-            drawing.paint("metal1", Rect(first.x1, first.y1, second.x2, first.y1 + 100))
-    last_on_top = count == 1 or (count - 2) % 2 == 1
-    last = chain.top_ends[-1] if last_on_top else chain.bottom_ends[-1]
-    return chain.bottom_ends[0], last, last_on_top
 
 
 def draw(generated, sizes, out):

@@ -29,3 +29,18 @@ def capacitor(sizes, name, cell):
 
 def resistor(sizes, name, cell):
     return entry(sizes, "resistors", name, cell, ("model", "w_um", "l_um", "segments"))
+
+
+def instances(entry, name, cell):
+    count = entry.get("instances", 1)
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise LayoutError(f"{cell}: '{name}' asks for {count!r} instances, expected a whole number of at least 1")
+    return count
+
+
+def segments(entry, name, cell):
+    count = entry["segments"]
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise LayoutError(f"{cell}: resistor '{name}' asks for {count!r} segments, "
+                          f"expected a whole number of at least 1")
+    return count

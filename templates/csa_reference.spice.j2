@@ -1,0 +1,16 @@
+{% import "devices.j2" as d with context -%}
+* csa_reference, rendered by `make netlists` from templates/csa_reference.spice.j2 and design/sizes.json
+.subckt csa_reference vref_csa nbias vdd vss
+
+* CURRENT
+{{- d.mos("mr1", "pd", "nbias", "vss", "vss") }}
+{{- d.mos("mr2", "pd", "pd", "vdd", "vdd") }}
+{{- d.mos("mr3", "level", "pd", "vdd", "vdd") }}
+
+* LEVEL
+{{- d.chain("rlevel", "level", "vss", "vss") }}
+
+* FILTER
+{{- d.chain("rfilter", "level", "vref_csa", "vss") }}
+{{- d.mim("cfilter", "vref_csa", "vss") }}
+.ends csa_reference

@@ -2,7 +2,7 @@
 
 bocage-gmid sizes low-noise detector front ends on sky130 from gm/ID data and builds one channel from those sizes: a charge-sensitive amplifier (CSA) with MiM feedback and pulsed reset, a CR-RC shaper, a discriminator and a reset sequencer. Every size comes out of a script, every cell netlist and layout is generated from the same sizes file, and every figure of the channel is measured by ngspice on the extracted layout and judged by `signoff`. The specification is `signoff/csa_channel.limits.toml`.
 
-The sizing tool starts from gm/ID lookup tables of nfet_01v8 and pfet_01v8, swept in ngspice at the CI corners and the two crossings (ss at -40 °C, ff at 100 °C) and held to device physics by a set of checks. The design equations of the CSA (unity-gain frequency, phase margin and ENC) are then calibrated against ngspice at a fixed set of points (see the calibration note). A design plan then sizes the CSA and the shaper from the tables (see the design plan note). This release holds those tables, the calibration, the plan and the analog front end without its references and discriminator. `csa_amp` is a two-stage Miller OTA with a PMOS input pair, an NMOS mirror load, an NMOS second stage and a MiM compensation capacitor, biased from a 2 µA reference current. `csa_fb` holds the feedback capacitor Cf and the reset path across it (an nfet switch in series with about 1 MΩ of xhigh_po). `shaper` is the CR-RC shaper with its own two-stage OTA, a 3-bit peaking-time trim of both capacitors and its reset switches, and `front` joins the three cells. The loop bench measures the phase margin of the CSA loop with the reset open and closed, and the pulse bench measures gain, peaking time and nonlinearity of `front` with the trim code that a production test would choose. The references `vref_csa` and `vref_sh` are held by the benches for now. The references, the discriminator, the sequencer and the whole channel are not built yet, and each of them stands in `signoff/pending`.
+The sizing tool starts from gm/ID lookup tables of nfet_01v8 and pfet_01v8, swept in ngspice at the CI corners and the two crossings (ss at -40 °C, ff at 100 °C) and held to device physics by a set of checks. The design equations of the CSA (unity-gain frequency, phase margin and ENC) are then calibrated against ngspice at a fixed set of points (see the calibration note). A design plan then sizes the CSA and the shaper from the tables (see the design plan note). This release holds those tables, the calibration, the plan and the analog front end without its references and discriminator. `csa_amp` is a two-stage Miller OTA with a PMOS input pair, an NMOS mirror load, an NMOS second stage and a MiM compensation capacitor, biased from a 2 µA reference current. `csa_fb` holds the feedback capacitor Cf and the reset path across it (an nfet switch in series with about 1 MΩ of xhigh_po). `shaper` is the CR-RC shaper with its own two-stage OTA, a 3-bit peaking-time trim of both capacitors and its reset switches, and `front` joins the three cells. The loop bench measures the phase margin of the CSA loop with the reset open and closed, and the pulse bench measures gain, peaking time and nonlinearity of `front` with the trim code that a production test would choose. `csa_reference`, the vss-referred source of `vref_csa` with its RC filter, is drawn but not yet placed in `front`, and the benches hold `vref_csa` and `vref_sh` for now. The references, the discriminator, the sequencer and the whole channel are not built yet, and each of them stands in `signoff/pending`.
 
 ## Set-up and use
 

@@ -114,3 +114,10 @@ The m8 diode's noise reaches `out` through ms7 with the mirror ratio of 12, but 
 - The discriminator's input at `out` is taken as 0.1 pF until it is built. It enters the phase margin and the amplifier's ENC term.
 - The `vref_sh` reference is not built. Its whole spread must fit 0.901 V to 1.027 V, a ratio of 1.14. The vref_sh candidates study (Studies) ran six simple vss-referred circuits over the five corners at 1.60 V, the resistor corners and the xhigh_po temperature factor applied by hand, with mismatch estimated by hand. An nfet at its zero-temperature-coefficient point with its VGS scaled by a ratio of xhigh_po resistors spans 0.910 V to 1.018 V and rejects ripple by about 40 dB, but its estimated 3σ mismatch of about 11.5 mV at the study's sizes is 2 mV more than its margin, and a VGS plus PTAT circuit spans 0.924 V to 0.999 V with about 30 dB of rejection. A window about 20 mV wider, mainly a lower bottom at ff and 100 °C, would leave room for either.
 - Rz sits at the shortest segment that Magic draws clean, above the candidate's Rz·gm6 at tt.
+
+## Reference of vref_csa
+
+The plan also sizes `csa_reference`, the vss-referred source of `vref_csa`, which is drawn but not yet placed in `front`. An nfet_01v8 copy of the 2 µA `ibias` diode (W 5 µm, L 8 µm, mr1) feeds a pfet_01v8 mirror (W 5 µm, L 4 µm, mr2 and mr3), whose copy flows into one xhigh_po segment of 12.82 µm (94.3 kΩ) to vss, the level at the nominal `vref_csa` of 0.1886 V. The level reaches `vref_csa` through 35 segments of 39.04 µm (10.07 MΩ) into eight MiM squares of 28.35 µm to vss (13.0 pF), so R·C² is 1.70·10⁻¹⁵ Ω·F². The plan draws the filter's resistor long enough for R·C² to hold its least value after the length grid's rounding, and the ENC's reference term uses the drawn filter.
+
+The reference corners study (Studies) runs the schematic at 1.60 V with the kit's corner sections (nominal passives). It gives a level of 0.1866 V at tt, 0.1875 V at ss, 0.1852 V at ff, 0.1846 V at ss and -40 °C and 0.1879 V at ff and 100 °C. Before the filter the level carries -39.9 dB of a 100 kHz supply ripple at tt, -42.2 dB at ss, -37.2 dB at ff, -35.9 dB at ss and -40 °C and -42.6 dB at ff and 100 °C, and after the filter about -74 dB to -81 dB. The ripple comes through the output conductance of the nfet copy mr1, whose drain follows the supply. In two variants of the study deck, each run once at the corners and not kept, mr1 replaced by an ideal current gave -61 dB, and mr1 as two devices in series, each of two fingers (W 10 µm, L 16 µm in all), gave -40.3 dB to -47.0 dB, but its current fell about 7 % below the copy's and moved the level to about 0.175 V. The architecture asks for 40 dB before the filter, so mr1 needs a cascode, which comes with the references work.
+

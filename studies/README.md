@@ -20,5 +20,6 @@ Short ngspice decks that answer the second review of the channel plan. Each prin
 | `shaper_trim_tt.sp` | tt 27 °C 1.80 V | the same figures as `shaper_trim_ss_cold.sp`, for comparison |
 | `vref_sh_candidates_tt.sp`, `vref_sh_candidates_ss.sp`, `vref_sh_candidates_ss_res_high.sp`, `vref_sh_candidates_ss_res_low.sp`, `vref_sh_candidates_ff.sp`, `vref_sh_candidates_ff_res_low.sp`, `vref_sh_candidates_ff_res_high.sp` | tt 27 °C, ss 100 °C and -40 °C, ff -40 °C and 100 °C, all at 1.60 V, res and cap nominal, high or low as named | level of six `vref_sh` candidates (I·R from a 2 µA copy, VGS·(1 + R2/R1) at the m8 density and at the nfet's zero-temperature-coefficient density, VGS plus a ΔVGS term, the pnp's VEB plus the same term, a self-biased current-mode bandgap) at the reference current's -5 %, 0 and +5 % (every xhigh_po body scaled by the model card's temperature factor from 25 °C), the change from 1.60 V to 1.95 V, the ripple at 100 kHz for 1 V on `vdd`, the current drawn, the lowest and highest level over the deck against 0.901 V to 1.027 V, and each temperature against its own corner's window |
 | `vref_sh_candidates_circuit.sp` | (included) | the candidates and the analysis shared by the decks above, not run by itself |
+| `csa_reference_corners.sp` | tt 27 °C 1.60 V as written; the other corners by changing the `.lib` section and `.temp` | level of `csa_reference` (the drawn vss-referred source of `vref_csa`) before and after its filter, and the ripple at both nodes for 1 V at 100 kHz on vdd |
 
 The ss -40 °C deck with res and cap low includes the kit's parameter and model files directly, in the order of the kit's own `.lib` sections, because the kit has no section with ss devices and low passives. The shaper figures assume a CR-RC with Rf/Rs = e and τ = 1 µs, whose gain at 100 kHz is 1.22.
