@@ -18,6 +18,7 @@ Short ngspice decks that answer the second review of the channel plan. Each prin
 | `shaper_amplifier_tt.sp` | tt, trim code 4, ideal `csa_out` | the planned shaper's output noise (amplifier, m8 diode and switches, the xhigh_po bodies being noiseless) as ENC against the 10 fC peak, the peak itself and any ringing above the baseline after the pulse |
 | `shaper_trim_ss_cold.sp` | ss -40 °C 1.60 V, res and cap nominal | gain and peaking time of `front` for a 10 fC hit at trim codes 0 and 7, each against a run without charge, the ratio of the two peaking times and the ratio Cd(7)/Cd(0) of the drawn capacitors |
 | `shaper_trim_tt.sp` | tt 27 °C 1.80 V | the same figures as `shaper_trim_ss_cold.sp`, for comparison |
+| `shaper_trim_circuit.sp` | (included) | `front`, its bench elements and the analysis shared by the two shaper trim decks above, not run by itself |
 | `vref_sh_candidates_tt.sp`, `vref_sh_candidates_ss.sp`, `vref_sh_candidates_ss_res_high.sp`, `vref_sh_candidates_ss_res_low.sp`, `vref_sh_candidates_ff.sp`, `vref_sh_candidates_ff_res_low.sp`, `vref_sh_candidates_ff_res_high.sp` | tt 27 °C, ss 100 °C and -40 °C, ff -40 °C and 100 °C, all at 1.60 V, res and cap nominal, high or low as named | level of six `vref_sh` candidates (I·R from a 2 µA copy, VGS·(1 + R2/R1) at the m8 density and at the nfet's zero-temperature-coefficient density, VGS plus a ΔVGS term, the pnp's VEB plus the same term, a self-biased current-mode bandgap) at the reference current's -5 %, 0 and +5 % (every xhigh_po body scaled by the model card's temperature factor from 25 °C), the change from 1.60 V to 1.95 V, the ripple at 100 kHz for 1 V on `vdd`, the current drawn, the lowest and highest level over the deck against 0.901 V to 1.027 V, and each temperature against its own corner's window |
 | `vref_sh_candidates_circuit.sp` | (included) | the candidates and the analysis shared by the decks above, not run by itself |
 | `csa_reference_corners.sp` | tt 27 °C 1.60 V as written; the other corners by changing the `.lib` section and `.temp` | level of `csa_reference` (the drawn vss-referred source of `vref_csa`) before and after its filter, and the ripple at both nodes for 1 V at 100 kHz on vdd |
