@@ -326,9 +326,7 @@ def reference_spread(config, corner, temp_c):
 
 
 def _at_density(lut, current_density, l_um, vds_v):
-    vgs = np.array([float(lut.vgs_for_current(density, length, vds_v)) for density, length in
-                    zip(np.ravel(current_density), np.ravel(np.broadcast_to(l_um, np.shape(current_density))))])
-    return vgs.reshape(np.shape(current_density))
+    return lut.vgs_for_current(current_density, np.broadcast_to(l_um, np.shape(current_density)), vds_v)
 
 
 def window_bounds(config, tables, corner, widths, currents, lengths):

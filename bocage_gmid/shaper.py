@@ -191,38 +191,10 @@ def trimmed_f(parts, code):
 
 # DEVICE DATA
 
-def vgs_at(lut, density, l_um, vds_v, vsb_v=0.0, reach=None):
-    """VGS at which ID/W equals density, for arrays, interpolated in log(ID/W) along the VGS axis.
-
-    A density outside the table's range fails, unless reach is a list: then the VGS is taken at the nearer end
-    of the axis and a mask of the points within range is appended to reach."""
-    arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (density, l_um, vds_v, vsb_v)))
-    shape = arrays[0].shape
-    target, length, vds, vsb = (array.ravel() for array in arrays)
-    axis = lut.axes["vgs_v"]
-    columns = lut.lookup("id_w", length[:, None], axis[None, :], vds[:, None], vsb[:, None])
-    columns = np.maximum(columns, 1e-30)
-    if not np.all(np.diff(np.log(columns), axis=1) > 0):
-        raise PlanError(f"{lut.device} at {lut.corner}: ID/W does not rise with VGS at a shaper point")
-    outside = (target < columns[:, 0]) | (target > columns[:, -1])
-    if reach is not None:
-        reach.append(~outside.reshape(shape))
-        target = np.clip(target, columns[:, 0], columns[:, -1])
-    elif outside.any():
-        first = int(np.flatnonzero(outside)[0])
-        raise PlanError(f"{lut.device} at {lut.corner}: ID/W = {target[first]:.4g} A/um lies outside the table at "
-                        f"L = {length[first]:g} um, VDS = {vds[first]:.3f} V, VSB = {vsb[first]:.3f} V")
-    logs = np.log(columns)
-    index = np.clip((logs < np.log(target)[:, None]).sum(axis=1) - 1, 0, axis.size - 2)
-    rows = np.arange(target.size)
-    fraction = (np.log(target) - logs[rows, index]) / (logs[rows, index + 1] - logs[rows, index])
-    return (axis[index] + fraction * (axis[index + 1] - axis[index])).reshape(shape)
-
-
 def _diode(lut, density, l_um, reach=None):
     vgs = np.full(np.shape(density), 0.8)
     for passes in range(DIODE_PASSES, 0, -1):
-        vgs = vgs_at(lut, density, l_um, vgs, reach=reach if passes == 1 else [])
+        vgs = lut.vgs_for_current(density, l_um, vgs, reach=reach if passes == 1 else [])
     return vgs
 
 
@@ -239,7 +211,7 @@ def _quantities(lut, width, l_um, vgs, vds, vsb=0.0, names=("gm_w", "gds_w", "cg
 def _noise(lut, width, density, l_um, vds):
     """Thermal and flicker drain PSD of a device at VSB = 0 and the same current density (the tables hold noise
     at VSB = 0 only)."""
-    vgs = vgs_at(lut, density, l_um, vds, reach=[])
+    vgs = lut.vgs_for_current(density, l_um, vds, reach=[])
     return {"thermal": lut.lookup("sth_w", l_um, vgs, vds) * width,
             "flicker": lut.lookup("sfl_w", l_um, vgs, vds) * width,
             "exponent": lut.lookup("flicker_exponent", l_um, vgs, vds)}
@@ -293,17 +265,17 @@ def operating_point(config, tables, corner, design, vdd, level, out=None, noise=
     reach = []
     vsg3 = _diode(pfet, d3, design.load_l_um, reach)
     node = vdd - vsg3
-    vgs1 = vgs_at(nfet, d1, design.pair_l_um, np.clip(node - level + 0.6, 0.05, 1.8), reach=[])
+    vgs1 = nfet.vgs_for_current(d1, design.pair_l_um, np.clip(node - level + 0.6, 0.05, 1.8), reach=[])
     for _ in range(BODY_PASSES):
         source = np.clip(level - vgs1, 0.0, 1.2)
-        vgs1 = vgs_at(nfet, d1, design.pair_l_um, np.clip(node - source, 0.05, 1.8), source, reach=[])
+        vgs1 = nfet.vgs_for_current(d1, design.pair_l_um, np.clip(node - source, 0.05, 1.8), source, reach=[])
     source = level - vgs1
     vds1 = np.clip(node - source, 0.05, 1.8)
     vsb1 = np.clip(source, 0.0, 1.2)
-    vgs1 = vgs_at(nfet, d1, design.pair_l_um, vds1, vsb1, reach=reach)
+    vgs1 = nfet.vgs_for_current(d1, design.pair_l_um, vds1, vsb1, reach=reach)
     vsd6 = np.clip(vdd - out, 0.05, 1.8)
     second_reach = []
-    vsg6 = vgs_at(pfet, d6, design.load_l_um, vsd6, reach=second_reach)
+    vsg6 = pfet.vgs_for_current(d6, design.load_l_um, vsd6, reach=second_reach)
     vgs8 = bias_vgs(config, nfet)
     data = {
         "pair": _quantities(nfet, w1, design.pair_l_um, vgs1, vds1, vsb1),

@@ -106,25 +106,41 @@ class Table:
         vgs = self.vgs_for(gm_id, l_um, vds_v, vsb_v)
         return self.lookup(name, l_um, vgs, vds_v, vsb_v)
 
-    def vgs_for_current(self, id_w, l_um, vds_v, vsb_v=0.0):
-        """VGS at which the current density ID/W equals id_w, interpolated in log(ID/W) along the VGS axis."""
+    def vgs_for_current(self, id_w, l_um, vds_v, vsb_v=0.0, reach=None):
+        """VGS at which the current density ID/W equals id_w, interpolated in log(ID/W) along the VGS axis, for
+        any number of points at once.
+
+        A density outside the table's range fails, unless reach is a list: then the VGS is taken at the nearer
+        end of the range and a mask of the points within it is appended to reach."""
         shape, points = _points(id_w=id_w, l_um=l_um, vds_v=vds_v, vsb_v=vsb_v)
-        vgs_axis = self.axes["vgs_v"]
-        result = np.empty(points["id_w"].size)
-        for index in range(result.size):
-            column = self.lookup("id_w", points["l_um"][index], vgs_axis, points["vds_v"][index],
-                                 points["vsb_v"][index])
-            usable = column > 0
-            if not np.all(np.diff(column[usable]) > 0):
-                raise TableError(f"{self.device} at {self.corner}: ID/W does not rise with VGS at "
-                                 f"{_describe(points, index)}")
-            target = points["id_w"][index]
-            low, high = column[usable][0], column[usable][-1]
-            if not low <= target <= high:
-                raise TableError(f"{self.device} at {self.corner}: ID/W = {target:.4g} A/um lies outside "
-                                 f"{low:.4g} to {high:.4g} at {_describe(points, index)}")
-            result[index] = np.interp(np.log(target), np.log(column[usable]), vgs_axis[usable])
-        return result.reshape(shape)
+        axis = self.axes["vgs_v"]
+        columns = self.lookup("id_w", points["l_um"][:, None], axis[None, :], points["vds_v"][:, None],
+                              points["vsb_v"][:, None])
+        # a zero current below the threshold is left out of the interpolation
+        usable = columns > 0
+        logs = np.where(usable, np.log(np.where(usable, columns, 1.0)), -np.inf)
+        highest_before = np.maximum.accumulate(logs, axis=1)[:, :-1]
+        falling = (usable[:, 1:] & (logs[:, 1:] <= highest_before)).any(axis=1) | ~usable.any(axis=1)
+        if falling.any():
+            first = int(np.flatnonzero(falling)[0])
+            raise TableError(f"{self.device} at {self.corner}: ID/W does not rise with VGS at "
+                             f"{_describe(points, first)}")
+        rows = np.arange(logs.shape[0])
+        lowest = np.argmax(usable, axis=1)
+        target = points["id_w"]
+        outside = (target < columns[rows, lowest]) | (target > columns[:, -1])
+        if reach is not None:
+            reach.append(~outside.reshape(shape))
+            target = np.clip(target, columns[rows, lowest], columns[:, -1])
+        elif outside.any():
+            first = int(np.flatnonzero(outside)[0])
+            raise TableError(f"{self.device} at {self.corner}: ID/W = {target[first]:.4g} A/um lies outside "
+                             f"{columns[first, lowest[first]]:.4g} to {columns[first, -1]:.4g} at "
+                             f"{_describe(points, first)}")
+        wanted = np.log(target)
+        index = np.clip((logs < wanted[:, None]).sum(axis=1) - 1, lowest, axis.size - 2)
+        slope = (axis[index + 1] - axis[index]) / (logs[rows, index + 1] - logs[rows, index])
+        return (slope * (wanted - logs[rows, index]) + axis[index]).reshape(shape)
 
     def _grid(self, name):
         """Grid array of name and the VSB axis it lives on; a ratio is formed on the grid and kept."""

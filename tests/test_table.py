@@ -598,3 +598,28 @@ def test_vgs_for_current_outside_the_table_fails(device, scale):
     target = column[column > 0][0] * scale if scale < 1 else column[-1] * scale
     with pytest.raises(TableError, match="lies outside"):
         device.vgs_for_current(target, l_um, vds)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_vgs_for_current_with_reach_clips_each_point_and_marks_it(device, order):
+    l_um, vds = device.axes["l_um"][2], device.axes["vds_v"][-3]
+    column = device.lookup("id_w", l_um, device.axes["vgs_v"], vds)
+    inside = float(device.lookup("id_w", l_um, device.axes["vgs_v"][12], vds))
+    targets = np.array([inside, column[-1] * 1e3])[list(order)]
+    reach = []
+    found = device.vgs_for_current(targets, l_um, vds, reach=reach)
+    within = reach[0]
+    assert list(within) == [targets[index] == inside for index in range(2)]
+    assert found[within][0] == pytest.approx(device.axes["vgs_v"][12], abs=1e-9)
+    assert found[~within][0] == pytest.approx(device.axes["vgs_v"][-1], abs=1e-9)
+
+
+def test_vgs_for_current_of_many_points_matches_each_alone(device):
+    l_um = device.axes["l_um"][[0, 2, 3]]
+    vds = device.axes["vds_v"][[-2, -3, -4]]
+    densities = np.array([float(device.lookup("id_w", length, device.axes["vgs_v"][index] + 0.01, drain))
+                          for length, index, drain in zip(l_um, (5, 9, 14), vds)])
+    together = device.vgs_for_current(densities, l_um, vds)
+    alone = [float(device.vgs_for_current(density, length, drain))
+             for density, length, drain in zip(densities, l_um, vds)]
+    assert together == pytest.approx(alone, abs=1e-12)
