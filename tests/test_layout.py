@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from bocage_gmid import layout
-from bocage_gmid.layout import (amplifier, devices, draw, feedback, front, magfile, magic, reference, shaper,
-                                sizes as sizing)
+from bocage_gmid.layout import (amplifier, devices, feedback, front, magfile, magic, reference, rows,
+                                shaper, sizes as sizing)
 from bocage_gmid.layout.draw import Drawing
 from bocage_gmid.layout.geometry import Rect
 
@@ -254,10 +254,10 @@ def plate(width, height):
 
 
 def test_pack_keeps_capacitors_apart_and_inside():
-    caps = [draw.Cap(name, name, plate(width, height), "x", "in")
+    caps = [rows.Cap(name, name, plate(width, height), "x", "in")
             for name, width, height in (("big", 5000, 5000), ("small", 2000, 1500), ("mid", 3000, 3000))]
-    origins = draw.pack("shaper", caps, 9000, [(0, 9000, 0)])
-    boxes = [Rect(x, y, x + draw.footprint(cap.geometry)[0], y + draw.footprint(cap.geometry)[1])
+    origins = rows.pack("shaper", caps, 9000, [(0, 9000, 0)])
+    boxes = [Rect(x, y, x + rows.footprint(cap.geometry)[0], y + rows.footprint(cap.geometry)[1])
              for cap, (x, y) in zip(caps, origins)]
     assert all(0 <= box.x1 and box.x2 <= 9000 for box in boxes)
     for i, first in enumerate(boxes):
@@ -266,30 +266,30 @@ def test_pack_keeps_capacitors_apart_and_inside():
 
 
 def test_pack_sits_on_the_lower_side_of_the_skyline():
-    cap = draw.Cap("c", "c", plate(2000, 2000), "x", "in")
-    assert draw.pack("shaper", [cap], 9000, [(0, 4000, 900), (4000, 9000, 300)]) == [(4000, 300)]
-    assert draw.pack("shaper", [cap], 9000, [(0, 4000, 300), (4000, 9000, 900)]) == [(0, 300)]
+    cap = rows.Cap("c", "c", plate(2000, 2000), "x", "in")
+    assert rows.pack("shaper", [cap], 9000, [(0, 4000, 900), (4000, 9000, 300)]) == [(4000, 300)]
+    assert rows.pack("shaper", [cap], 9000, [(0, 4000, 300), (4000, 9000, 900)]) == [(0, 300)]
 
 
 def test_capacitor_wider_than_the_array_fails():
-    cap = draw.Cap("huge", "huge", plate(6000, 2000), "x", "in")
+    cap = rows.Cap("huge", "huge", plate(6000, 2000), "x", "in")
     with pytest.raises(magfile.LayoutError, match="capacitor huge is wider than the array"):
-        draw.pack("shaper", [cap], 5000, [(0, 5000, 0)])
+        rows.pack("shaper", [cap], 5000, [(0, 5000, 0)])
 
 
 def test_column_reuses_its_own_net_and_keeps_the_pitch_to_others():
     columns = [(1000, "x", 0), (2000, "in", 0)]
-    assert draw.choose_column(columns, "x", 500, 1500) == 1000
-    assert draw.choose_column(columns, "sd0", 500, 4000) == 2640
-    assert draw.choose_column(columns, "sd0", 500, 2600) is None
+    assert rows.choose_column(columns, "x", 500, 1500) == 1000
+    assert rows.choose_column(columns, "sd0", 500, 4000) == 2640
+    assert rows.choose_column(columns, "sd0", 500, 2600) is None
 
 
 def test_stacked_capacitors_take_columns_beside_each_other():
-    lower = draw.Cap("lower", "lower", plate(6000, 3000), "x", "in")
-    upper = draw.Cap("upper", "upper", devices.shifted(plate(6000, 3000), 0, 4000), "x", "sd0")
-    columns = draw.assign_columns("shaper", [lower, upper])
+    lower = rows.Cap("lower", "lower", plate(6000, 3000), "x", "in")
+    upper = rows.Cap("upper", "upper", devices.shifted(plate(6000, 3000), 0, 4000), "x", "sd0")
+    columns = rows.assign_columns("shaper", [lower, upper])
     xs = sorted(x for x, _, _ in columns)
-    assert len(columns) == 3 and all(b - a >= draw.COLUMN_PITCH_UNITS for a, b in zip(xs, xs[1:]))
+    assert len(columns) == 3 and all(b - a >= rows.COLUMN_PITCH_UNITS for a, b in zip(xs, xs[1:]))
     assert lower.terminals["top"] == upper.terminals["top"]
 
 
@@ -299,22 +299,22 @@ def test_tracks_share_a_track_only_when_apart_and_keep_digital_nets_at_the_edge(
     spans = {"x": (0, 1000), "sd0": (0, 1000), "sd1": (2000, 3000), "trim0": (0, 3000), "trim0_b": (0, 3000),
              "vdd": (0, 3000)}
     above = {net: 0.5 for net in spans}
-    index, count = draw.tracks(spans, above, shaper.TRACK_GROUPS)
+    index, count = rows.tracks(spans, above, shaper.TRACK_GROUPS)
     assert index["sd0"] == index["sd1"] and index["x"] != index["sd0"]
     assert index["trim0_b"] == 0 and index["vdd"] == 1 and index["x"] == 2 and index["trim0"] == count - 1
 
 
 def test_tracks_put_nets_used_above_first():
     spans = {"nd": (0, 1000), "ns": (0, 1000)}
-    assert draw.tracks(spans, {"nd": 1.0, "ns": 0.0}, shaper.TRACK_GROUPS)[0] == {"nd": 0, "ns": 1}
-    assert draw.tracks(spans, {"nd": 0.0, "ns": 1.0}, shaper.TRACK_GROUPS)[0] == {"nd": 1, "ns": 0}
+    assert rows.tracks(spans, {"nd": 1.0, "ns": 0.0}, shaper.TRACK_GROUPS)[0] == {"nd": 0, "ns": 1}
+    assert rows.tracks(spans, {"nd": 0.0, "ns": 1.0}, shaper.TRACK_GROUPS)[0] == {"nd": 1, "ns": 0}
 
 
 def test_free_position_shares_a_line_of_the_same_net_only():
     taken = [(1000, 0, 500, "in")]
-    assert draw.free_position(1100, 0, 3000, (0, 500), taken, "in") == 1000
-    assert draw.free_position(1100, 0, 3000, (0, 500), taken, "sd0") == 1160
-    assert draw.free_position(1000, 900, 1100, (0, 500), taken, "sd0") is None
+    assert rows.free_position(1100, 0, 3000, (0, 500), taken, "in") == 1000
+    assert rows.free_position(1100, 0, 3000, (0, 500), taken, "sd0") == 1160
+    assert rows.free_position(1000, 900, 1100, (0, 500), taken, "sd0") is None
 
 
 # ROUTING

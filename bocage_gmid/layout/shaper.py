@@ -1,7 +1,8 @@
 from . import devices
-from .draw import (TRUNK_PITCH_UNITS, Drawing, arrange, assign_slots, capacitors, footprint, profile, route, row_items,
-                   widened)
+from .draw import Drawing
 from .geometry import units
+from .rows import (TRUNK_PITCH_UNITS, arrange, assign_slots, capacitors, footprint, profile, route, row_items,
+                   widened)
 
 CELL = "shaper"
 PORTS = ("in", "out", "rst", "trim0", "trim1", "trim2", "vref_sh", "nbias", "vdd", "vss")
