@@ -4,7 +4,7 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 TOOL := $(PY) -m bocage_gmid
 SIGNOFF ?= signoff
 CONFIG := signoff/csa_channel.toml
-CELLS := csa_amp csa_fb shaper front csa_reference
+CELLS := csa_amp csa_fb shaper csa_reference shaper_reference front
 
 LUT_CONFIG := design/luts.toml
 LUTS := build/luts/.built

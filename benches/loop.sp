@@ -1,11 +1,11 @@
 CSA feedback loop, Tian probe at the joint between csa_amp and csa_fb
 
-* vref_csa at the design plan's nominal (estimates.vref_csa_v in design/sizes.json)
-.param cdet=2p vref_csa=0.19
+.param cdet=2p
 
 * DEVICE UNDER TEST
 xamp in vref_csa amp_out ibias vdd vss csa_amp
 xfb in csa_out rst vss csa_fb
+xref vref_csa ibias vdd vss csa_reference
 
 * PROBE
 vprobe amp_out csa_out dc 0 ac 1
@@ -20,14 +20,14 @@ ldc csa_out in 1e9
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 2u
-vref vref_csa 0 {vref_csa}
 vrst rst 0 0
 
 * ANALYSIS
 * A start near the solution lets Newton converge without gmin stepping, whose excursions overflow the
 * xhigh_po body expression in some mismatch samples with the reset closed.
-.nodeset v(in)={vref_csa} v(csa_out)={vref_csa} v(amp_out)={vref_csa} v(xfb.rmid)={vref_csa}
-.nodeset v(xamp.ntail)={vref_csa+1.0} v(xamp.n1)=0.75 v(xamp.nd)=0.75 v(xamp.pbias)={vdd-1.1} v(ibias)=0.75
+.nodeset v(in)=0.19 v(csa_out)=0.19 v(amp_out)=0.19 v(xfb.rmid)=0.19
+.nodeset v(xamp.ntail)=1.19 v(xamp.n1)=0.75 v(xamp.nd)=0.75 v(xamp.pbias)={vdd-1.1} v(ibias)=0.75
+.nodeset v(xamp.pgate)={vdd-1.1} v(vref_csa)=0.19 v(xref.level)=0.19
 .control
 * reset open
 op

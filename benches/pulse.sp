@@ -1,8 +1,6 @@
 Charge pulse response of front: gain, peaking time and nonlinearity with the trim code of a production test
 
-* vref_csa and vref_sh at the design plan's nominal (estimates.vref_csa_v and estimates.vref_sh_v in
-* design/sizes.json)
-.param cdet=2p vref_csa=0.19 vref_sh=0.962
+.param cdet=2p
 .param cinj=10f t_release=0.1u t_inject=0.2u
 
 * DEVICE UNDER TEST
@@ -18,8 +16,6 @@ vinj step 0 pulse(0 0 {t_inject} 10n 10n 1 2)
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 2u
-vrefcsa vref_csa 0 {vref_csa}
-vrefsh vref_sh 0 {vref_sh}
 vrst rst 0 pulse({vdd} 0 {t_release} 10n 10n 1 2)
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
@@ -33,13 +29,14 @@ vtrim2 trim2 0 0
 * point. The trim segments start at their switched-on levels, also for codes that leave them open.
 * Inner nets are named as in the schematic; ngspice stops with a syntax error on a start value given as an
 * expression for a net that does not exist.
-.nodeset v(in)={vref_csa} v(csa_out)={vref_csa} v(out)={vref_sh} v(ibias)=0.69
-.nodeset v(xdut.xamp.ntail)={vref_csa+1.05} v(xdut.xamp.n1)=0.63 v(xdut.xamp.nd)=0.63 v(xdut.xamp.pbias)={vdd-1.13}
-.nodeset v(xdut.xfb.rmid)={vref_csa} v(xdut.xsh.nd)={vdd-1.0} v(xdut.xsh.n1)={vdd-1.0} v(xdut.xsh.ns)=0.32
-.nodeset v(xdut.xsh.sd0)={vref_csa} v(xdut.xsh.sd1)={vref_csa} v(xdut.xsh.sd2)={vref_csa}
-.nodeset v(xdut.xsh.sf0)={vref_sh} v(xdut.xsh.sf1)={vref_sh} v(xdut.xsh.sf2)={vref_sh}
+.nodeset v(in)=0.19 v(csa_out)=0.19 v(out)=0.962 v(ibias)=0.69 v(vref_csa)=0.19 v(vref_sh)=0.962
+.nodeset v(xdut.xamp.ntail)=1.24 v(xdut.xamp.n1)=0.63 v(xdut.xamp.nd)=0.63 v(xdut.xamp.pbias)={vdd-1.13}
+.nodeset v(xdut.xamp.pgate)={vdd-1.13} v(xdut.xref.level)=0.19 v(xdut.xshref.level)=0.962
+.nodeset v(xdut.xfb.rmid)=0.19 v(xdut.xsh.nd)={vdd-1.0} v(xdut.xsh.n1)={vdd-1.0} v(xdut.xsh.ns)=0.32
+.nodeset v(xdut.xsh.sd0)=0.19 v(xdut.xsh.sd1)=0.19 v(xdut.xsh.sd2)=0.19
+.nodeset v(xdut.xsh.sf0)=0.962 v(xdut.xsh.sf1)=0.962 v(xdut.xsh.sf2)=0.962
 .control
-save out csa_out
+save out csa_out vref_csa vref_sh
 set corner_temp = $temp
 let supply = @vdd[dc]
 let charge_step = @cinj[capacitance]
@@ -182,6 +179,10 @@ set csa_out_high = "$&high"
 echo "baseline_v = $&baseline_v"
 echo "baseline_drift_mv = $&baseline_drift_mv"
 echo "csa_out_after_reset_v = $&csa_out_reset"
+let vref_csa_level = v(vref_csa)[inject_index]
+let vref_sh_level = v(vref_sh)[inject_index]
+echo "vref_csa_v = $&vref_csa_level"
+echo "vref_sh_v = $&vref_sh_level"
 
 * charges
 foreach charge 5 10 20 30 40 50

@@ -19,6 +19,13 @@ LOOP_BENCH = "benches/loop.sp"
 ENC_BENCH = "benches/enc.sp"
 VCCS_TEMPLATE = "benches/vccs_loop.sp.j2"
 INSTANCES = {"csa_amp": "xamp", "csa_fb": "xfb"}
+LADDER_RESISTORS = ("rrst",)
+BENCH_CELLS = ("csa_reference",)   # instanced by the loop bench beside the CSA, read but not calibrated
+# the high-level model's stand-in for the drawn reference that the loop bench instances
+REFERENCE_MODEL = """.subckt csa_reference vref_csa nbias vdd vss
+vlevel vref_csa vss 0.19
+.ends csa_reference
+"""
 MOS_QUANTITIES = ("gm", "gds", "cgs", "cgd", "cgb", "cdg", "capbd", "capbs", "cgso", "cgdo", "cgbo", "id", "vgs", "vds", "vbs")
 VOLTAGES = ("vgs", "vds", "vbs")
 LOOP_FIGURES = ("loop_bandwidth_hz", "pm_deg")
@@ -40,6 +47,9 @@ GRST_VOLT_OHM = 1e6            # stand-in reset conductance is v(rst) / (this ti
 ZERO_VSB_V = 1e-3
 SUM_CHECK_RELATIVE = 0.01
 MISS_PREFIX = "calibration:miss:"
+# ngspice's warnings come through unbuffered and can split a line of the buffered log, so the operating
+# point goes to a file of its own
+OP_VALUES = "op_values.txt"
 
 
 class CalibrationError(Exception):
@@ -173,6 +183,9 @@ def op_vectors(paths):
             if model.endswith("cap_mim_m3_1"):
                 vectors[f"@c.{instance}.c1[capacitance]"] = (device, "capacitance")
             elif "res_xhigh_po" in model:
+                # only Rrst's ladder needs the segment capacitances
+                if FINGER_SUFFIX.sub("", device) not in LADDER_RESISTORS:
+                    continue
                 # the kit's poly-to-substrate capacitance, half at each end of the segment
                 vectors[f"@c.{instance}.x0.xc0.c0[capacitance]"] = (device, "c_start")
                 vectors[f"@c.{instance}.x0.xc1.c0[capacitance]"] = (device, "c_end")
@@ -193,7 +206,8 @@ def insert_after_first_op(body, lines):
 
 def loop_deck(config, root, cells, cdet_f, vectors, title):
     body = bench_body(read_bench(root, LOOP_BENCH), cdet_f)
-    body = insert_after_first_op(body, [f"print {vector}" for vector in vectors])
+    body = insert_after_first_op(body, [f"print {vector} {'>' if index == 0 else '>>'} {OP_VALUES}"
+                                        for index, vector in enumerate(vectors)])
     return kit_header(title, config, cells) + body
 
 
@@ -210,7 +224,7 @@ def vccs_deck(root, stages, vdd_v, title):
     template = environment.from_string(path.read_text())
     # the high-level model has no mirror; the mirror doublet stays with the transistor netlist
     values = {key: f"{getattr(stages, key):.8g}" for key in STAGE_KEYS + ("cin_f",)}
-    body = bench_body(read_bench(root, LOOP_BENCH), stages.cdet_f, keep_nodeset=False)
+    body = REFERENCE_MODEL + bench_body(read_bench(root, LOOP_BENCH), stages.cdet_f, keep_nodeset=False)
     return template.render(title=title, vdd_v=f"{vdd_v:g}", grst=f"{1 / (GRST_VOLT_OHM * vdd_v):.8g}",
                            loop_bench=body, **values)
 
@@ -282,13 +296,23 @@ def table_devices(op, sizes, tables):
 # ENC EQUATION
 
 def enc_terms(devices, core, op, sizes, cdet_f, temp_c):
-    """The ENC equation's terms, each a ChargeNoise keyed by device (rrst for the restored resistor body), and
-    the total capacitance at the input."""
+    """The ENC equation's terms, each a ChargeNoise keyed by device (rrst and rbias for the restored resistor
+    bodies), and the total capacitance at the input."""
     resistances, capacitances, input_end = rrst_ladder(op, sizes)
     total_input = cdet_f + core.cin_f + core.cf_f + input_end
-    terms = equations.csa_device_noise(devices, total_input, core.gm1_s)
+    terms = equations.csa_device_noise(devices, total_input, core.gm1_s, bias_filter(devices, op, sizes, temp_c))
     terms["rrst"] = equations.ladder_noise(resistances, capacitances, temp_c)
     return terms, total_input
+
+
+def bias_filter(devices, op, sizes, temp_c):
+    """rbias, and cbias with the gates of m5 and m7, from the sizes and the operating point."""
+    resistor = sizes["resistors"].get("rbias")
+    capacitor = op.get("cbias", {}).get("capacitance")
+    if resistor is None or capacitor is None:
+        raise CalibrationError("the sizes or the operating point have no bias filter (rbias, cbias)")
+    gates = sum(devices[name]["cgs"] + devices[name]["cgd"] + devices[name]["cgb"] for name in ("m5", "m7"))
+    return {"r_ohm": resistor["r_ohm"], "c_f": capacitor + gates, "temp_c": temp_c}
 
 
 def rrst_ladder(op, sizes):
@@ -433,13 +457,18 @@ def run_transistor(config, root, point, sizes, tables, folder):
         cells = netlist.render_all(folder / "sizes.json", Path(root) / "templates", folder / "cells")
     except netlist.NetlistError as error:
         raise CalibrationError(f"{where}: {error}") from error
+    support = [path.resolve() for path in cells if path.stem in BENCH_CELLS]
     # the CSA's own cells only, csa_amp first
     cells = [path.resolve() for path in cells if path.stem in INSTANCES]
     vectors = op_vectors(cells)
-    deck = loop_deck(config, root, cells, point["cdet_f"], vectors, f"CSA loop for calibration, point {point['name']}")
+    deck = loop_deck(config, root, cells + support, point["cdet_f"], vectors,
+                     f"CSA loop for calibration, point {point['name']}")
     log = ngspice.run(deck, folder / "loop", "loop")
     figures = loopcalc.read_figures(log, LOOP_FIGURES)
-    values = loopcalc.read_figures(log, tuple(vectors))
+    written = folder / "loop" / OP_VALUES
+    if not written.is_file():
+        raise CalibrationError(f"{where}: ngspice wrote no operating point to {written}")
+    values = loopcalc.read_figures(written.read_text(), tuple(vectors))
     op = fold_fingers(values, vectors)
     core = loopcalc.core_from_op(op)
     stages = stages_from_core(core, point["cdet_f"])
@@ -462,7 +491,8 @@ def run_transistor(config, root, point, sizes, tables, folder):
                                        f"{point['name']}"), folder / "enc", "enc")
         enc = loopcalc.read_figures(enc_log, ENC_FIGURES)
         waves = ngspice.read_raw(folder / "enc" / "enc_noise.raw")
-        instances = [f"{INSTANCES['csa_fb']}.{name}" for name in restore.xhigh_instances(cells[1].read_text())]
+        instances = [f"{INSTANCES[cell.stem]}.{name}" for cell in cells
+                     for name in restore.xhigh_instances(cell.read_text())]
         try:
             restore.check_restored(list(waves), instances, enc_log)
         except restore.RestoreError as error:

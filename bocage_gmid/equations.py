@@ -7,7 +7,8 @@ from scipy.special import gamma as gamma_function
 BOLTZMANN_J_PER_K = 1.380649e-23
 ELECTRON_C = 1.602176634e-19
 KELVIN_OFFSET_K = 273.15
-CROSSOVER_BISECTIONS = 200
+CROSSOVER_BISECTIONS = 64       # the bisection on log(w) stops moving after about 60 halvings
+POLE_NEAR_TAU = 1e-3            # relative
 
 REFINED_TERMS = (
     "unity-gain frequency of equation (2)",
@@ -140,33 +141,53 @@ def thermal_energy_j(temp_c):
     return BOLTZMANN_J_PER_K * (temp_c + KELVIN_OFFSET_K)
 
 
-def crrc_weight(exponent, tau_s):
-    """Integral over f of f^-exponent |H|^2 for the CR-RC s tau / (1 + s tau)^2, one-sided, in Hz^(1 - exponent).
+def crrc_weight(exponent, tau_s, pole_s=0.0):
+    """Integral over f of f^-exponent |H|^2 for the CR-RC s tau / (1 + s tau)^2, one-sided, in Hz^(1 - exponent),
+    with an optional first-order low-pass 1 / (1 + s pole_s) in front of the source.
 
     With x = 2 pi f tau the integral is (2 pi tau)^(exponent - 1) times the Mellin integral of
     x^2 / (1 + x^2)^2, which is B(m/2, 2 - m/2) / 2 with m = 3 - exponent: 1/(8 tau) for white noise,
-    1/2 for 1/f, tau/8 per (2 pi)^2 for 1/f^2."""
+    1/2 for 1/f, tau/8 per (2 pi)^2 for 1/f^2. With the low-pass (a = pole_s / tau, b = a^2) the integrand's
+    1 / ((1 + x^2)^2 (1 + b x^2)) splits into partial fractions in x^2 with the weights -c, 1/(1 - b) and b c,
+    c = b / (b - 1)^2, whose Mellin integrals are P, (1 - m/2) P and a^-m P with P = pi / (2 sin(m pi / 2)).
+    With d = m - 2 the sum is -(c (a^-d - 1) / d - 1 / (2 (1 - b))) / sinc(d/2), which holds at 1/f too.
+    White noise gets 1 / (1 + a)^2 of its unfiltered weight."""
     exponent = np.asarray(exponent, dtype=float)
     m = 3 - exponent
     if not np.all((m > 0) & (m < 4)):
         raise EquationError(f"the CR-RC integral diverges for a spectrum of f^-{np.max(exponent):g}")
     mellin = gamma_function(m / 2) * gamma_function(2 - m / 2) / 2
+    a = np.asarray(pole_s, dtype=float) / tau_s
+    if np.any(a < 0) or not np.all(np.isfinite(a)):
+        raise EquationError(f"a filter time constant of {np.min(pole_s)!r} s is not a time constant")
+    if np.any(a > 0):
+        # the partial fractions divide by b - 1, so a pole at exactly tau is moved off it
+        a = np.where(np.abs(a - 1) < POLE_NEAR_TAU, 1 + POLE_NEAR_TAU, a)
+        b = a * a
+        d = m - 2
+        with np.errstate(divide="ignore", invalid="ignore"):
+            log_a = np.log(a)
+            growth = np.where(np.abs(d) < 1e-9, -log_a, np.expm1(-d * log_a) / np.where(d == 0, 1.0, d))
+            filtered = -(b / (b - 1) ** 2 * growth - 1 / (2 * (1 - b))) / np.sinc(d / 2)
+        mellin = np.where(a > 0, filtered, mellin)
     weight = (2 * math.pi * tau_s) ** (exponent - 1) * mellin
-    return float(weight) if weight.ndim == 0 else weight
+    return float(weight) if np.ndim(weight) == 0 else weight
 
 
 @dataclass(frozen=True)
 class ChargeNoise:
-    """Equivalent input charge PSD of one source: white (C^2/Hz) plus flicker (C^2/Hz at 1 Hz, f^-exponent)."""
+    """Equivalent input charge PSD of one source: white (C^2/Hz) plus flicker (C^2/Hz at 1 Hz, f^-exponent),
+    low-passed by a first-order pole of time constant pole_s where it is not zero."""
     white: float
     flicker: float = 0.0
     exponent: float = 1.0
+    pole_s: float = 0.0
 
     def squared(self, tau_s):
         """Square of the equivalent charge after the CR-RC at tau_s, before the 1/e peak normalisation (C^2)."""
-        value = self.white * crrc_weight(0.0, tau_s)
+        value = self.white * crrc_weight(0.0, tau_s, self.pole_s)
         if np.any(self.flicker):
-            value = value + self.flicker * crrc_weight(self.exponent, tau_s)
+            value = value + self.flicker * crrc_weight(self.exponent, tau_s, self.pole_s)
         return value
 
     def enc_e(self, tau_s):
@@ -179,27 +200,45 @@ def charge_to_electrons(squared_c2):
     return float(value) if np.ndim(value) == 0 else value
 
 
-def drain_noise_as_charge(thermal_a2_hz, flicker_a2_hz, exponent, charge_per_ampere_s):
+def drain_noise_as_charge(thermal_a2_hz, flicker_a2_hz, exponent, charge_per_ampere_s, pole_s=0.0):
     """A drain current PSD (thermal, flicker at 1 Hz) referred to the input through a gain in C/A."""
     scale = charge_per_ampere_s ** 2
-    return ChargeNoise(white=thermal_a2_hz * scale, flicker=flicker_a2_hz * scale, exponent=exponent)
+    return ChargeNoise(white=thermal_a2_hz * scale, flicker=flicker_a2_hz * scale, exponent=exponent, pole_s=pole_s)
 
 
-def csa_device_noise(devices, total_input_f, gm1_s):
+def bias_filter_pole_s(resistance_ohm, capacitance_f, gm10_s):
+    """Time constant of the bias filter: rbias and the m10 diode's 1/gm in series, into cbias and the gates."""
+    return (resistance_ohm + 1 / gm10_s) * capacitance_f
+
+
+def csa_device_noise(devices, total_input_f, gm1_s, bias_filter=None):
     """The calibrated equation's terms of the CSA's transistors, each a ChargeNoise keyed by device.
 
     devices maps m1a, m1b, m3a, m3b, m5, m8, m9 and m10 to their gm, cgs, cgb, thermal and flicker drain PSDs
     (at 1 Hz) and flicker exponent, as numbers or arrays. The pair and the mirror load refer to the input
     through Ct/gm1. The tail moves the pair's common source, and the gate-source and gate-well capacitance of
-    the side at in turns that into charge; the bias mirrors reach the tail through their mirror ratios."""
+    the side at in turns that into charge; the bias mirrors reach the tail through their mirror ratios.
+
+    bias_filter holds r_ohm, c_f (cbias with the gates of m5 and m7) and temp_c of the RC between pbias and the
+    gates of m5 and m7. The mirrors' noise voltage at pbias then reaches the tail through its pole, and rbias
+    adds 4kTR at pbias through the same pole (the term rbias)."""
     series = total_input_f / gm1_s
     pair = devices["m1a"]
     tail = (pair["cgs"] + pair["cgb"]) / (pair["gm"] + devices["m1b"]["gm"])
     bias = tail * devices["m5"]["gm"] / devices["m10"]["gm"]
     gains = {"m1a": series, "m1b": series, "m3a": series, "m3b": series, "m5": tail, "m10": bias, "m9": bias,
              "m8": bias * devices["m9"]["gm"] / devices["m8"]["gm"]}
-    return {name: drain_noise_as_charge(devices[name]["thermal"], devices[name]["flicker"],
-                                        devices[name]["exponent"], gain) for name, gain in gains.items()}
+    pole = 0.0
+    if bias_filter is not None:
+        pole = bias_filter_pole_s(bias_filter["r_ohm"], bias_filter["c_f"], devices["m10"]["gm"])
+    terms = {name: drain_noise_as_charge(devices[name]["thermal"], devices[name]["flicker"], devices[name]["exponent"],
+                                         gain, pole if name in ("m8", "m9", "m10") else 0.0)
+             for name, gain in gains.items()}
+    if bias_filter is not None:
+        volts_to_charge = tail * devices["m5"]["gm"]
+        terms["rbias"] = ChargeNoise(white=4 * thermal_energy_j(bias_filter["temp_c"]) * bias_filter["r_ohm"]
+                                     * volts_to_charge ** 2, pole_s=pole)
+    return terms
 
 
 def ladder_noise(resistances_ohm, node_capacitances_f, temp_c):

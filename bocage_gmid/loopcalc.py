@@ -129,11 +129,9 @@ def core_from_devices(devices, cc_f, cf_f):
     g1 = get("m3b", "gds") + sum(get(m, "gds") for m in side_b)
     c1 = get("m6", "cgs") + get("m6", "cgb") + get("m3b", "cdb") + get("m3b", "cgd")
     c1 += sum(get(m, "cdb") + get(m, "cgd") for m in side_b)
-    # Cgd of m7 couples out into the pbias diode node, and m7 returns gm7/gm10 times that current to out,
-    # so it loads out like a larger capacitor.
-    g_pbias = get("m10", "gm") + get("m10", "gds") + get("m9", "gds")
+    # cbias holds the gate of m7, so its Cgd loads out as a plain capacitor
     g2 = get("m6", "gds") + get("m7", "gds")
-    c2 = get("m6", "cdb") + get("m7", "cdb") + get("m7", "cgd") * (1 + gm7 / g_pbias)
+    c2 = get("m6", "cdb") + get("m7", "cdb") + get("m7", "cgd")
     return Core(
         gm1_s=gm1, g1_s=g1, c1_f=c1, gm2_s=gm2, g2_s=g2, c2_f=c2, cc_f=cc_f + get("m6", "cgd"), cf_f=cf_f,
         cin_f=cin, mirror_g_s=g_mirror, mirror_c_f=c_mirror, mirror_ratio=get("m3b", "gm") / g_mirror,

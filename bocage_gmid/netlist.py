@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-CELLS = ("csa_amp", "csa_fb", "shaper", "front", "csa_reference")
+CELLS = ("csa_amp", "csa_fb", "shaper", "front", "csa_reference", "shaper_reference")
 
 
 class NetlistError(Exception):

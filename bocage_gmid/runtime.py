@@ -3,7 +3,7 @@ from pathlib import Path
 
 ANALYSIS_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 # CPU-minutes of the run-time budget's lines for our benches and the faults stage
-BUDGET_MIN = {"loop": 2.0, "pulse": 11.0, "faults": 21.0}
+BUDGET_MIN = {"loop": 2.0, "pulse": 11.0, "supply": 5.0, "faults": 21.0}
 
 
 class RunTimeError(Exception):
@@ -45,7 +45,7 @@ def summary(signoff_folder):
     signoff_folder = Path(signoff_folder)
     logs = bench_logs(signoff_folder / "spec")
     lines = []
-    for bench in ("loop", "pulse"):
+    for bench in ("loop", "pulse", "supply"):
         if bench not in logs:
             raise RunTimeError(f"{signoff_folder}: no runs of the {bench} bench")
         lines.append(line(f"{bench} bench", logs[bench], BUDGET_MIN[bench]))

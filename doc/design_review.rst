@@ -145,3 +145,118 @@ The plan was revised to answer the second set of cases and reviewed once more ag
      - high
      - ``benches/xhigh_po_noise.spice`` wraps each xhigh_po width with a noisy linear resistor of the body's value beside a noiseless VCCS of -1/R, and is read before the kit's library. A noise bench fails unless every xhigh_po instance shows its restoring resistor in the noise summary. The ENC equation carries the same term as the ladder noise of Rrst.
      - ``tests/test_restore.py`` holds the restored noise of one 19.39 µm segment against 10·√(4kTR) by hand (within 1 %, 0.16 % in its run) and fails the wrapper read after the kit or left out. ``make calibrate`` restores Rrst in ``benches/enc.sp`` and lists the restored body (2.2 e- at Cdet 2 pF) beside the equation's term (2.2 e-). Covered.
+
+Review of the work orders for the shaper, the references and the sequencer
+--------------------------------------------------------------------------
+
+One more review read the work orders that follow the first cells and hunted faults between the parts. Its findings changed the plan before the work began. A finding whose covering test belongs to a part not built yet is held by that part's row in ``signoff/pending`` (the sequencer, the discriminator or the channel).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - T1
+     - Detector leakage charges Cf as a ramp, and the CR-RC turns it into a steady shift of ``out`` of about 17 e- per pA. At 100 pA that is 1,700 e-, past a threshold at 5 × the ENC limit.
+     - high
+     - The channel is rated for 10 pA (170 e-) inside a threshold budget of four terms, and the datasheet states the shift per pA.
+     - The reset bench's idle and threshold cases with 10 pA drawn out of ``in``. Comes with the reset bench (``block:sequencer``).
+   * - T2
+     - The idle reset fires only after 50 µs, so a reset bench on ``channel`` and a supply transient of 2 µs for 40 samples would take CI past 60 minutes on 2 cores.
+     - high
+     - The mode cases run on ``front`` with the RTL co-simulated, one single-hit case of at most 12 µs runs ``channel``, and the supply bench's clock transient is 0.5 µs.
+     - Each bench's CPU time in the CI log against the run-time table (``make bench-times``). The reset and clock benches come with the sequencer.
+   * - T3
+     - The references move into ``front`` while the binding rows stay on bench sources, and ``vref_sh`` has no window. An I·R ``vref_sh`` spreads from about 0.78 V to 1.48 V in silicon against a window of about 0.93 V to 1.3 V.
+     - high
+     - ``vref_csa`` and ``vref_sh`` are observation pins of ``front``, driven by ``csa_reference`` and ``shaper_reference`` inside it. Every bench runs on them, the loop bench with the extracted ``csa_reference`` beside ``csa_amp`` and ``csa_fb``. The plan gives ``vref_sh`` a window of its own, and ``shaper_reference`` sets its level by a VGS times a ratio of two xhigh_po resistors, so the level does not follow the sheet value.
+     - T3_COVER
+   * - T4
+     - The discriminator's offset goal of 3σ below 1,500 e- used up the whole threshold, which gives false hits at about 13 kHz at idle for a sample at +2σ.
+     - high
+     - The threshold budget gives the offset 400 e- at 3σ, and a check of ours sums the measured terms and holds them at 1,500 e- or less.
+     - The threshold-budget check and the reset bench's threshold case. Comes with the discriminator and the reset bench (``block:discriminator``, ``block:sequencer``).
+   * - T5
+     - A fault that must fail a row with mismatch samples reruns that row's bench over the 40 samples, so ``cf_doubled`` and ``shaper_r_doubled`` run the pulse bench 80 more times, and a 60 µs pulse bench would take CI past 60 minutes on 2 cores.
+     - high
+     - The budget counts the faults stage, and the pulse bench simulates about 15 µs in all.
+     - ``make bench-times`` prints the CPU time of each bench and of the faults stage in the CI log, and the project's CI run times note keeps them against the run-time table.
+   * - Noise bench trim
+     - Untrimmed, ss peaks at about 1.28 µs and ff at about 0.75 µs, which moves the white part of the ENC by -12 % and +15 %.
+     - low
+     - The noise bench uses the pulse bench's trim rule and prints the code.
+     - Comes with the noise bench (``spec:enc*``).
+   * - Bias filter return
+     - Returned to ``vss``, the filter capacitors on the tail and second-stage load gates hold the gate still while the source moves, and pass nearly the whole supply ripple to the pair's source.
+     - medium
+     - BIASFILTER_FIX
+     - BIASFILTER_COVER
+   * - Stale discharge time
+     - The ``rst`` width check read a discharge time from the CI corners (about 0.9 µs), while the plan's rule needs the slow-cold crossing with Rrst scaled by hand (about 1.5 µs).
+     - medium
+     - The run at ss, -40 °C and 1.60 V with Rrst scaled writes the figure with the hash of the sizes, and the sequencer's timing test fails when they have changed.
+     - Comes with the sequencer's Icarus bench (``sequencer:icarus_bench``).
+
+Review of the references
+------------------------
+
+The architecture leaves the circuits of ``vref_csa`` and ``vref_sh`` to the designer, so both got a review of their own. A reviewer who had no part in them was given the requirements (the architecture's sections on the channel, noise, supply current, supply rejection and swing and headroom, and the specification) and the plan of both references (the design plan note's sections Reference of vref_csa and Reference of vref_sh, the templates, their rendered netlists and the plan's inputs). The reviewer worked cases by hand and with short ngspice runs on the kit's models, in ordinary operation, at limits and mode changes (start-up, supply ramps and steps, the crossings, the kit's skew sections, the model card's temperature factor, ``ibias`` at ±5 %) and against the budgets. These are the findings that held. The cases that did not fail include the loop of the VGS multiplier (74.3° to 75.1° of phase margin with its MiM across the upper resistor, 40.6° to 51.5° without it), start-up from zero and from late ``ibias`` (no wrong or zero-current state, both levels within 1 mV after 0.7 ms to 1.4 ms), a supply step from 1.60 V to 1.95 V, the kick of each pair on its reference (47 µV on ``vref_csa`` for a staircase of 5 fC steps, ±0.14 mV on ``vref_sh`` for a 0.58 V hit), the ripple after both filters (-85.7 dB or lower on ``vref_csa``, -74.4 dB or lower on ``vref_sh``) and the mismatch of ``vref_sh`` (3σ of 6.0 mV over 40 samples against the plan's 6.4 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - V1
+     - At the kit's sf section (the slow-pfet extreme), -40 °C and 1.60 V with resistors high and the cold factor, ``vref_csa`` reaches 0.255 V, 0.268 V with ``ibias`` at +5 % and 0.293 V with +3σ, while the tail keeps 20 mV of margin only up to about 0.265 V and leaves saturation near 0.286 V.
+     - medium
+     - No fix in this release. The architecture's corners are tt, ss and ff with the crossings ss at -40 °C and ff at 100 °C, and the plan's window holds at all five. The skew sections sf and fs are added to the crossing runs, which run outside CI before the corners count as closed.
+     - The crossing runs (``crossings:*`` in ``signoff/pending``), with sf and fs at -40 °C and 100 °C.
+   * - V2
+     - ``vref_sh`` sets the baseline of ``out``, which moves by -0.29 mV/K to -0.34 mV/K (about 180 e- to 215 e- per kelvin) and by 2.1 mV to 2.4 mV from 1.60 V to 1.95 V, while the discriminator compares ``out`` with an absolute ``vth`` 2.4 mV from the baseline.
+     - medium
+     - Taken to the discriminator, which is not built yet. Either its threshold is referred to ``vref_sh`` or the threshold budget gets a term for the baseline's drift over a stated temperature and supply window, and the datasheet states the drift.
+     - The discriminator bench and the threshold-budget check (``block:discriminator``).
+   * - V3
+     - The spread of ``vref_csa`` carried the mismatch of the copied current only. One xhigh_po segment of 0.35 µm by 13 µm adds σ of 2.2 %, and over 200 samples the level has σ of 2.77 % to 2.97 % against 1.87 % to 2.17 % of the current alone.
+     - medium
+     - The spread now carries the level resistor's mismatch from the kit's constant at the least level resistor that the plan draws (80 kΩ), and the plan fails when the drawn resistor is smaller. The window still holds.
+     - ``tests/test_reference_plan.py`` holds the resistor term against a hand figure and fails a level resistor just under its least value, and the plan's window check carries the wider spread at every corner.
+   * - V4
+     - The two references take 27,176 µm², 91 % of the 30,000 µm² area stretch row, which the other cells already pass.
+     - medium (stretch)
+     - The ``vref_sh`` filter was cut from 28 MΩ into 16 pF to 10 MΩ into 10 pF (24.9 e- against 19.5 e-), and the long chains are drawn in segments of up to 160 µm. No further fix in this release, because the filters set the noise of both references. The area row is measured on ``channel``.
+     - The area stretch row with the channel layout (``block:channel``), and the cell areas printed by ``signoff run``.
+   * - V5
+     - At sf, -40 °C, 1.60 V and ``ibias`` at +5 %, ``csa_reference`` rejects ripple by 37.8 dB to 40.4 dB before its filter, because the cascode keeps only 10 mV to 16 mV above its VDSAT there.
+     - low
+     - No fix in this release, for the reason of V1. At the five corners of the plan the rejection before the filter is 48.6 dB or more (the reference corners study).
+     - The crossing runs with sf and fs, and the psrr bench (``spec:psrr`` stretch row).
+   * - V6
+     - In silicon the I·R level falls when hot, to 0.118 V to 0.178 V at 100 °C, where the CSA's open-loop gain is 52 dB to 66 dB and its INL rises to 0.22 %.
+     - low
+     - None needed for the row, which allows 1 %. The pulse bench's crossing run with the level segment scaled by the model card's factor measures it.
+     - The crossing runs (``crossings:*``).
+   * - V7
+     - The ``vref_csa`` filter term is 47 e- at 27 °C and reaches 70 e- at 100 °C with resistors and capacitors low, and no bench measures it with the drawn reference.
+     - low
+     - The plan carries the term at tt and ss (44.9 e- and 45.9 e-). The noise bench on ``front`` measures it with the drawn reference and the xhigh_po noise restored.
+     - The noise bench (``spec:enc*``).
+   * - V8
+     - The bias mirrors and references draw 21.8 µA against their 20 µA share of the supply budget.
+     - low
+     - The reserve of 15 µA covers it. One copy branch shared by both references would save about 2 µA and is left for a later revision.
+     - The supply bench (244 µA to 255 µA over the 40 samples at tt against 300 µA).
+   * - V9
+     - ``shaper_reference`` rejects ripple by 36.1 dB to 39.1 dB before its filter at -40 °C.
+     - low
+     - None in this release. The 40 dB rule names the source of ``vref_csa``, and after its filter ``vref_sh`` carries -74.4 dB or less.
+     - The psrr bench, which prints the ripple at ``vref_csa``, ``csa_out`` and ``out``.

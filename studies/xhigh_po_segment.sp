@@ -12,6 +12,8 @@ xr5  a5  mid 0 sky130_fd_pr__res_xhigh_po_0p35 l=5
 xr10 a10 mid 0 sky130_fd_pr__res_xhigh_po_0p35 l=10
 xr20 a20 mid 0 sky130_fd_pr__res_xhigh_po_0p35 l=20
 xr40 a40 mid 0 sky130_fd_pr__res_xhigh_po_0p35 l=40
+xr80 a80 mid 0 sky130_fd_pr__res_xhigh_po_0p35 l=80
+xr160 a160 mid 0 sky130_fd_pr__res_xhigh_po_0p35 l=160
 
 * SOURCES
 vmid mid 0 0.9
@@ -22,11 +24,13 @@ va5  a5  mid 10m
 va10 a10 mid 10m
 va20 a20 mid 10m
 va40 a40 mid 10m
+va80 a80 mid 10m
+va160 a160 mid 10m
 
 * ANALYSIS
 .control
 op
-foreach length 0p6 1 2 5 10 20 40
+foreach length 0p6 1 2 5 10 20 40 80 160
   let r = 0.01/abs(i(va{$length}))
   echo "segment_l{$length}um_ohm = $&r"
 end

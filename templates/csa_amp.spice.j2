@@ -11,11 +11,11 @@
 {{- d.mos("m3b", "n1", "nd", "vss", "vss") }}
 
 * TAIL
-{{- d.mos("m5", "ntail", "pbias", "vdd", "vdd") }}
+{{- d.mos("m5", "ntail", "pgate", "vdd", "vdd") }}
 
 * SECOND STAGE
 {{- d.mos("m6", "out", "n1", "vss", "vss") }}
-{{- d.mos("m7", "out", "pbias", "vdd", "vdd") }}
+{{- d.mos("m7", "out", "pgate", "vdd", "vdd") }}
 
 * COMPENSATION
 {{- d.mim("cc", "n1", "out") }}
@@ -24,4 +24,8 @@
 {{- d.mos("m8", "ibias", "ibias", "vss", "vss") }}
 {{- d.mos("m9", "pbias", "ibias", "vss", "vss") }}
 {{- d.mos("m10", "pbias", "pbias", "vdd", "vdd") }}
+
+* BIAS FILTER
+{{- d.chain("rbias", "pbias", "pgate", "vss") }}
+{{- d.mim("cbias", "pgate", "vdd") }}
 .ends csa_amp

@@ -3,7 +3,9 @@
 .subckt csa_reference vref_csa nbias vdd vss
 
 * CURRENT
-{{- d.mos("mr1", "pd", "nbias", "vss", "vss") }}
+* the lvt cascode shares the gate of mr1 and holds its drain near 0.2 V against the supply
+{{- d.mos("mr1", "cascode", "nbias", "vss", "vss") }}
+{{- d.mos("mr1c", "pd", "nbias", "cascode", "vss") }}
 {{- d.mos("mr2", "pd", "pd", "vdd", "vdd") }}
 {{- d.mos("mr3", "level", "pd", "vdd", "vdd") }}
 

@@ -399,6 +399,32 @@ def test_device_contributions_sum_fingers_and_parts():
     assert set(contributions) == {"m1a", "rrst", "rrst_heads"}
 
 
+def test_device_contributions_key_the_bias_filter_resistor():
+    waves = noise_waves({"onoise_r.xamp.xrbias_0.rnoise": 1e-9, "onoise_r.xamp.xrbias_12.rnoise": 1e-9,
+                         "onoise_r.xamp.xrbias_12.x0.rend2": 1e-10, "onoise_r.xfb.xrrst_0.rnoise": 1e-9})
+    contributions = calibration.device_contributions(waves, 1e-3, 1.602176634e-16)
+    assert set(contributions) == {"rbias", "rbias_heads", "rrst"}
+    assert contributions["rbias"] == pytest.approx(contributions["rrst"] * math.sqrt(2), rel=1e-9)
+
+
+def filter_devices():
+    gate = {"cgs": 1e-12, "cgd": 0.1e-12, "cgb": 0.2e-12}
+    return {"m5": gate, "m7": dict(gate, cgs=0.1e-12)}
+
+
+def test_bias_filter_adds_the_gates_to_cbias():
+    sizes = {"resistors": {"rbias": {"r_ohm": 20e6}}}
+    found = calibration.bias_filter(filter_devices(), {"cbias": {"capacitance": 4e-12}}, sizes, 27.0)
+    assert found == {"r_ohm": 20e6, "c_f": pytest.approx(4e-12 + 1.3e-12 + 0.4e-12, rel=1e-12), "temp_c": 27.0}
+
+
+@pytest.mark.parametrize("sizes, op", [({"resistors": {}}, {"cbias": {"capacitance": 4e-12}}),
+                                       ({"resistors": {"rbias": {"r_ohm": 20e6}}}, {})])
+def test_bias_filter_missing_part_fails(sizes, op):
+    with pytest.raises(calibration.CalibrationError, match="no bias filter"):
+        calibration.bias_filter(filter_devices(), op, sizes, 27.0)
+
+
 def test_device_contributions_fail_when_a_source_is_missed():
     waves = noise_waves({"onoise.m.xamp.xm1a_0_0.msky130_fd_pr__pfet_01v8": 3e-9}, total_scale=1.05)
     with pytest.raises(calibration.CalibrationError, match="adds to"):

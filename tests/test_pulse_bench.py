@@ -16,6 +16,8 @@ from bocage_gmid import kit, loopcalc, netlist, ngspice, pulse
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pulse.sp"
 STANDIN = ROOT / "tests" / "cases" / "pulse_standin.spice"
+FRONT_STANDIN = ROOT / "tests" / "cases" / "bench_front_standin.spice"
+REFERENCE_STANDIN = ROOT / "tests" / "cases" / "bench_reference_standin.spice"
 SIZES = ROOT / "design" / "sizes.json"
 LIMITS = ROOT / "signoff" / "csa_channel.limits.toml"
 VDD_V = 1.8
@@ -28,6 +30,8 @@ CF_F = 100e-15
 RS_OHM = 250e3
 CD_F = 4e-12
 RATIO = math.e                    # Rf/Rs, a gain of one at the peak
+VREF_CSA_V = 0.19                 # levels of the stand-in references
+VREF_SH_V = 0.962
 TOLERANCE = 0.02                  # relative, bench against the closed form
 SLOPE_MV_FC = 10.0                # synthetic peaks of the nonlinearity cases
 WAVEFORM_TAU_S = 1e-6             # synthetic CR-RC of the ringing cases, peaking at tau
@@ -36,7 +40,8 @@ WAVEFORM_STOP_S = 2e-6
 EARLY_S = (1.3e-6, 1.4e-6)        # start and end of a synthetic rebound
 LATE_S = (1.9e-6, 2.0e-6)         # ends on the window's last sample
 FIGURES = ("trim_code", "trim_at_end", "trim_peaking_us", "baseline_v", "baseline_drift_mv",
-           "csa_out_after_reset_v", "gain_mv_fc", "peaking_us", "csa_out_min_v", "csa_out_max_v")
+           "csa_out_after_reset_v", "vref_csa_v", "vref_sh_v", "gain_mv_fc", "peaking_us", "csa_out_min_v",
+           "csa_out_max_v")
 
 
 def linear(first_us, step_us):
@@ -101,21 +106,25 @@ def bench_body():
     return "\n".join(BENCH.read_text().splitlines()[1:]) + "\n"
 
 
-def bench_parameter(body, name):
-    match = re.search(rf"^\.param\b.*\b{name}=([0-9.]+)\s", body, re.MULTILINE)
-    if not match:
-        pytest.fail(f"benches/pulse.sp: cannot find the parameter {name}")
-    return float(match.group(1))
+def standin_core():
+    """The ideal stand-in of front renamed standin_front, for the stand-in front that adds the references."""
+    text = STANDIN.read_text()
+    renamed = re.sub(r"^\.subckt front\b", ".subckt standin_front", text, flags=re.MULTILINE)
+    renamed = re.sub(r"^\.ends front\b", ".ends standin_front", renamed, flags=re.MULTILINE)
+    if renamed.count("standin_front") != 2:
+        pytest.fail(f"{STANDIN} no longer holds one subcircuit front")
+    return renamed
 
 
 def standin_deck(taus_us, body, temp_c=27, tc1=0.0):
     # the bench's start values on inner nets name nodes of the real cells, which the stand-in does not have
     body = INNER_NODESET_LINE.sub("", body)
-    values = {"cf": CF_F, "cd": CD_F, "cd2": CD_F / RATIO, "rs": RS_OHM, "rf": RS_OHM * RATIO, "tc1": tc1}
+    values = {"cf": CF_F, "cd": CD_F, "cd2": CD_F / RATIO, "rs": RS_OHM, "rf": RS_OHM * RATIO, "tc1": tc1,
+              "vref_csa": VREF_CSA_V, "vref_sh": VREF_SH_V}
     values.update({f"scale{code}": tau for code, tau in enumerate(taus_us)})
     parameters = " ".join(f"standin_{name}={value!r}" for name, value in values.items())
     return (f"Pulse bench on the ideal stand-in\n.param vdd={VDD_V}\n.temp {temp_c}\n.param {parameters}\n"
-            f".include {STANDIN}\n" + body)
+            f"{standin_core()}\n.include {FRONT_STANDIN}\n.include {REFERENCE_STANDIN}\n" + body)
 
 
 def run_standin(folder, taus_us, body=None, **conditions):
@@ -149,12 +158,13 @@ def test_bench_matches_closed_form(tmp_path):
     assert not closed_form_mismatches(figures, taus)
 
     # the levels the bench prints beside the figures
-    vref_csa, vref_sh = bench_parameter(body, "vref_csa"), bench_parameter(body, "vref_sh")
-    assert figures["baseline_v"] == pytest.approx(vref_sh, abs=1e-3)
+    assert figures["vref_csa_v"] == pytest.approx(VREF_CSA_V, abs=1e-6)
+    assert figures["vref_sh_v"] == pytest.approx(VREF_SH_V, abs=1e-6)
+    assert figures["baseline_v"] == pytest.approx(VREF_SH_V, abs=1e-3)
     assert abs(figures["baseline_drift_mv"]) < 0.01
-    assert figures["csa_out_after_reset_v"] == pytest.approx(vref_csa, abs=1e-3)
-    assert figures["csa_out_min_v"] == pytest.approx(vref_csa, abs=1e-3)
-    assert figures["csa_out_max_v"] == pytest.approx(vref_csa + 50e-15 / CF_F, rel=TOLERANCE)
+    assert figures["csa_out_after_reset_v"] == pytest.approx(VREF_CSA_V, abs=1e-3)
+    assert figures["csa_out_min_v"] == pytest.approx(VREF_CSA_V, abs=1e-3)
+    assert figures["csa_out_max_v"] == pytest.approx(VREF_CSA_V + 50e-15 / CF_F, rel=TOLERANCE)
 
     # an ideal channel is linear
     percent, _ = pulse.nonlinearity(pulse.CHARGES_FC, pulse.read_peaks(log))
@@ -556,6 +566,16 @@ def run_front(folder, sizes):
     folder.mkdir(parents=True)
     (folder / "sizes.json").write_text(json.dumps(sizes))
     cells = netlist.render_all(folder / "sizes.json", ROOT / "templates", folder / "cells")
+    # cells that front holds beside those the netlist step renders
+    rendered = {path.stem for path in cells}
+    front = (folder / "cells" / "front.spice").read_text()
+    for line in front.splitlines():
+        cell = line.split()[-1] if line.lower().startswith("x") else None
+        if cell and cell not in rendered:
+            path = folder / "cells" / f"{cell}.spice"
+            path.write_text(netlist.render(cell, sizes, ROOT / "templates"))
+            cells.append(path)
+            rendered.add(cell)
     includes = "".join(f".include {path.resolve()}\n" for path in cells)
     deck = (f"Pulse bench on the schematic of front\n{kit.lib_line('sky130A', 'tt')}\n.temp 27\n"
             f".param vdd={VDD_V}\n{includes}" + bench_body())

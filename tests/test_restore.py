@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bocage_gmid import kit, ngspice
+from bocage_gmid import kit, netlist, ngspice
 from bocage_gmid.restore import (WRAPPED_SUBCKTS, WRAPPER, RestoreError, check_restored, wrapper_path,
                                  xhigh_instances)
 
@@ -308,3 +308,10 @@ def test_instances_garbled():
         xhigh_instances("+ sky130_fd_pr__res_xhigh_po_0p35 l=19.39\n")
     with pytest.raises(RestoreError, match="instance line without a subcircuit name"):
         xhigh_instances("xr0 l=19.39\n")
+
+
+def test_instances_of_the_bias_filter_in_csa_amp():
+    sizes = netlist.load_sizes(ROOT / "design" / "sizes.json")
+    text = netlist.render("csa_amp", sizes, ROOT / "templates")
+    segments = sizes["resistors"]["rbias"]["segments"]
+    assert xhigh_instances(text) == [f"xrbias_{index}" for index in range(segments)]

@@ -17,11 +17,13 @@ def write_log(path, seconds="1.5"):
     return path
 
 
-def signoff_folder(root, loop=("1.0", "2.0"), pulse=("6.0", "7.0", "8.0"), faults=("5.0",)):
+def signoff_folder(root, loop=("1.0", "2.0"), pulse=("6.0", "7.0", "8.0"), supply=("0.5", "0.25"), faults=("5.0",)):
     for index, seconds in enumerate(loop):
         write_log(root / "spec" / "loop" / f"tt_sample_{index}" / "run.log", seconds)
     for index, seconds in enumerate(pulse):
         write_log(root / "spec" / "pulse" / f"tt_sample_{index}" / "run.log", seconds)
+    for index, seconds in enumerate(supply):
+        write_log(root / "spec" / "supply" / f"tt_sample_{index}" / "run.log", seconds)
     for index, seconds in enumerate(faults):
         write_log(root / "faults" / "cf_doubled" / "run" / "spec" / "pulse" / f"tt_{index}" / "run.log", seconds)
     return root
@@ -47,10 +49,11 @@ def test_summary_adds_each_bench_and_the_faults_stage(tmp_path):
     lines = runtime.summary(signoff_folder(tmp_path))
     assert lines[0].startswith("loop bench: 2 runs, 3.0 s")
     assert lines[1].startswith("pulse bench: 3 runs, 21.0 s") and "7.00 s a run" in lines[1]
-    assert lines[2].startswith("faults stage: 1 runs, 5.0 s") and "budget's 21 CPU-minutes" in lines[2]
+    assert lines[2].startswith("supply bench: 2 runs, 0.8 s")
+    assert lines[3].startswith("faults stage: 1 runs, 5.0 s") and "budget's 21 CPU-minutes" in lines[3]
 
 
-@pytest.mark.parametrize("missing", ["loop", "pulse"])
+@pytest.mark.parametrize("missing", ["loop", "pulse", "supply"])
 def test_summary_fails_without_a_bench(tmp_path, missing):
     root = signoff_folder(tmp_path)
     for log in (root / "spec" / missing).glob("*/run.log"):

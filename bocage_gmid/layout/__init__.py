@@ -1,9 +1,11 @@
 from pathlib import Path
 
-from . import amplifier, devices, feedback, front, magfile, magic, reference, shaper, sizes as sizing
+from . import (amplifier, devices, feedback, front, magfile, magic, reference, shaper, shaper_reference,
+               sizes as sizing)
 from .magfile import LayoutError
 
-BUILDERS = {"csa_fb": feedback, "csa_amp": amplifier, "shaper": shaper, "csa_reference": reference, "front": front}
+BUILDERS = {"csa_fb": feedback, "csa_amp": amplifier, "shaper": shaper, "csa_reference": reference,
+            "shaper_reference": shaper_reference, "front": front}
 
 
 def build_cell(cell, sizes, out):

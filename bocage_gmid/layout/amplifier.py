@@ -1,8 +1,8 @@
 from dataclasses import dataclass, field
 
 from . import devices, sizes as sizing
-from .draw import (CAP_CLEARANCE_UNITS, M3_PAD_UNITS, Drawing, drain_source_straps, gate_bar, metal4_stack, via1,
-                   via2)
+from .draw import (CAP_CLEARANCE_UNITS, M3_PAD_UNITS, Drawing, chain_joins, drain_source_straps, gate_bar,
+                   metal4_stack, via1, via2)
 from .geometry import Rect, bounding, units
 from .magfile import LayoutError
 
@@ -15,9 +15,9 @@ CONNECTIONS = {
     "m1b": ("n1", "vref_csa", "ntail"),
     "m3a": ("nd", "nd", "vss"),
     "m3b": ("n1", "nd", "vss"),
-    "m5": ("ntail", "pbias", "vdd"),
+    "m5": ("ntail", "pgate", "vdd"),
     "m6": ("out", "n1", "vss"),
-    "m7": ("out", "pbias", "vdd"),
+    "m7": ("out", "pgate", "vdd"),
     "m8": ("ibias", "ibias", "vss"),
     "m9": ("pbias", "ibias", "vss"),
     "m10": ("pbias", "pbias", "vdd"),
@@ -26,7 +26,7 @@ PAIR = ("m1a", "m1b")
 PAIR_ORDER = ("m1a_0", "m1b_0", "m1b_1", "m1a_1")
 BIAS_ROW = ("m5", "m7", "m10")
 NMOS_ROW = ("m3a", "m3b", "m6", "m9", "m8")
-TRUNK_ORDER = ("vdd", "pbias", "ntail", "in", "vref_csa", "nd", "n1", "out", "ibias", "vss")
+TRUNK_ORDER = ("vdd", "pbias", "pgate", "ntail", "in", "vref_csa", "nd", "n1", "out", "ibias", "vss")
 
 DEVICE_GAP_UNITS = units(0.6)
 EDGE_UNITS = units(0.1)
@@ -42,6 +42,8 @@ TRUNK_PITCH_UNITS = units(0.6)
 VERTICAL_UNITS = units(0.4)
 VERTICAL_PITCH_UNITS = units(0.8)
 GRID_UNITS = 10
+CHAIN_GAP_UNITS = units(1.0)
+END_CLEARANCE_UNITS = 100  # a via pad on a chain end to the nearest trunk
 
 
 @dataclass
@@ -67,6 +69,14 @@ def requests(sizes):
     if "cc" in sizes["capacitors"]:
         cap = sizing.capacitor(sizes, "cc", CELL)
         wanted["cc"] = devices.request(f"{CELL}_cc", cap["model"], w=cap["w_um"], l=cap["l_um"])
+    # The guard ring gets its contacts on its right side only, which the quarter turn brings to the bottom.
+    chain = sizing.resistor(sizes, "rbias", CELL)
+    wanted["rbias"] = devices.request(f"{CELL}_rbias", chain["model"], w=chain["w_um"], l=chain["l_um"],
+                                      nx=sizing.segments(chain, "rbias", CELL), guard=1, viagb=0, viagt=0, viagl=0,
+                                      viagr=100)
+    cap = sizing.capacitor(sizes, "cbias", CELL)
+    sizing.instances(cap, "cbias", CELL)
+    wanted["cbias"] = devices.request(f"{CELL}_cbias", cap["model"], w=cap["w_um"], l=cap["l_um"])
     instances = {name: sizing.mos(sizes, name, CELL)["instances"] for name in CONNECTIONS}
     if any(instances[name] != 2 for name in PAIR):
         raise LayoutError(f"{CELL}: the common-centroid pair needs 2 instances of m1a and m1b, "
@@ -180,7 +190,7 @@ def place_row(drawing, names, geometries, x, edge_y, facing_down):
 
 def draw(generated, sizes, out):
     drawing = Drawing(CELL)
-    geometries = {name: devices.mos(cell) for name, cell in generated.items() if name != "cc"}
+    geometries = {name: devices.mos(cell) for name, cell in generated.items() if name in CONNECTIONS}
     trunk_count = len(TRUNK_ORDER)
     channel_height = 2 * CHANNEL_MARGIN_UNITS + (trunk_count - 1) * TRUNK_PITCH_UNITS + TRUNK_UNITS
     channel_top = channel_height
@@ -210,12 +220,19 @@ def draw(generated, sizes, out):
         for net, xs in verticals(drawing, group, trunk_y, taken, avoid).items():
             reach.setdefault(net, []).extend(xs)
 
-    # compensation capacitor
+    # capacitors and the filter chain right of the devices
     right = max(max(x for x, _, _ in taken) + VERTICAL_UNITS // 2,
                 max(placed.geometry.bbox.x2 for placed in pair + bias + nmos), well.x2)
+    body = bounding([well] + [placed.geometry.bbox for placed in bias + nmos])
     if "cc" in generated:
-        compensation(drawing, devices.mim(generated["cc"]), right, trunk_y, reach,
-                     bounding([well] + [placed.geometry.bbox for placed in bias + nmos]))
+        right = side_capacitor(drawing, devices.mim(generated["cc"]), "xcc", right, ("n1", "out"), trunk_y, reach,
+                               body).bbox.x2
+    count = sizes["capacitors"]["cbias"].get("instances", 1)
+    for index in range(count):
+        instance = "xcbias" if count == 1 else f"xcbias_{index}"
+        right = side_capacitor(drawing, devices.mim(generated["cbias"]), instance, right, ("pgate", "vdd"), trunk_y,
+                               reach, body).bbox.x2
+    filter_chain(drawing, devices.resistor(generated["rbias"]), right + CHAIN_GAP_UNITS, trunk_y, reach, body)
 
     trunks = {}
     for net in TRUNK_ORDER:
@@ -229,26 +246,70 @@ def draw(generated, sizes, out):
     return drawing
 
 
-def compensation(drawing, cap, right, trunk_y, reach, body):
-    """Cc right of the devices: top plate (n1) through a metal4 tab, bottom plate (out) through a metal3 tab."""
+def side_capacitor(drawing, cap, instance, right, nets, trunk_y, reach, body):
+    """A MiM right of right: top plate through a metal4 tab, bottom plate through a metal3 tab, each to its trunk."""
+    top_net, bottom_net = nets
     stack_x = right + VERTICAL_PITCH_UNITS
     cap_x = stack_x + M3_PAD_UNITS // 2 + CAP_CLEARANCE_UNITS - cap.cap.x1
-    tracks = (trunk_y["n1"], trunk_y["out"])
+    tracks = (trunk_y[top_net], trunk_y[bottom_net])
     lowest = max(tracks) + 100 - cap.top.y2
     highest = min(tracks) - 100 - cap.top.y1
     if lowest > highest:
-        raise LayoutError(f"{CELL}: Cc is too small to reach the trunks of n1 and out")
+        raise LayoutError(f"{CELL}: {instance[1:]} is too small to reach the trunks of {top_net} and {bottom_net}")
     cap_y = min(max(body.center_y - cap.plate.center_y, lowest), highest)
-    drawing.place(cap.cell, "xcc", cap_x, cap_y)
+    drawing.place(cap.cell, instance, cap_x, cap_y)
     cap = devices.shifted(cap, cap_x, cap_y)
 
-    y = trunk_y["n1"]
+    y = trunk_y[top_net]
     metal4_stack(drawing, stack_x, y)
     drawing.paint("metal4", Rect(stack_x - 40, y - 40, cap.top.x1 + 100, y + 40))
-    reach["n1"].append(stack_x)
+    reach[top_net].append(stack_x)
 
-    y = trunk_y["out"]
+    y = trunk_y[bottom_net]
     tab_x = cap.plate.x1 - 50
     drawing.paint("metal3", Rect(cap.plate.x1 - 100, y - 50, cap.plate.x1 + 10, y + 50))
     via2(drawing, tab_x, y)
-    reach["out"].append(tab_x)
+    reach[bottom_net].append(tab_x)
+    return cap
+
+
+def filter_chain(drawing, chain, left, trunk_y, reach, body):
+    """The bias filter resistor turned a quarter, right of left and across the channel.
+
+    Its ends and its guard ring drop to their trunks on metal3, so the ends must lie above and below the trunks."""
+    joins = Drawing("joins")
+    first, last, last_on_top = chain_joins(joins, chain)
+    if len(chain.ring_metal) != 1:
+        raise LayoutError(f"{CELL}: rbias: expected the guard ring's metal on one side, "
+                          f"found {len(chain.ring_metal)} pieces")
+    local = devices.turned(chain)
+    first, last = devices.quarter_turned(first), devices.quarter_turned(last)
+    ring = local.ring_metal[0]
+
+    # first end at the top left, last end and ring at the bottom
+    low = min(trunk_y.values()) - TRUNK_UNITS // 2 - END_CLEARANCE_UNITS
+    high = max(trunk_y.values()) + TRUNK_UNITS // 2 + END_CLEARANCE_UNITS
+    lowest = high - first.center_y
+    highest = low - max(last.center_y, ring.center_y)
+    if lowest > highest:
+        raise LayoutError(f"{CELL}: rbias is drawn across the channel and needs its ends above and below the "
+                          f"trunks; {len(chain.top_ends)} segments make it too short")
+    dx = left - local.bbox.x1
+    dy = min(max(body.center_y - local.bbox.center_y, lowest), highest)
+    drawing.place(chain.cell, "xrbias", dx, dy, turned=True)
+    for layer, rect in joins.shapes:
+        drawing.paint(layer, devices.quarter_turned(rect).moved(dx, dy))
+    first, last, ring = first.moved(dx, dy), last.moved(dx, dy), ring.moved(dx, dy)
+
+    # vias on the ends' inner halves, clear of the joins at their outer edges
+    pgate_x = last.x1 + 40 if last_on_top else last.x2 - 40 - VERTICAL_PITCH_UNITS
+    drops = (("pbias", first.x2 - 40, first.center_y), ("pgate", pgate_x, last.center_y),
+             ("vss", ring.center_x, ring.center_y))
+    for net, x, y in drops:
+        x -= x % GRID_UNITS
+        via1(drawing, x, y, m1="h", m2="h")
+        via2(drawing, x, y)
+        via2(drawing, x, trunk_y[net])
+        drawing.paint("metal3", Rect(x - VERTICAL_UNITS // 2, min(y, trunk_y[net]) - 40, x + VERTICAL_UNITS // 2,
+                                     max(y, trunk_y[net]) + 40))
+        reach[net].append(x)

@@ -37,9 +37,12 @@ def request(cell, model, **parameters):
     return DeviceRequest(cell, generator, tuple(parameters.items()))
 
 
-def row_requests(cell, transistors, chains, capacitors, sizes, optional_caps):
+def row_requests(cell, transistors, chains, capacitors, sizes, optional_caps, turned=()):
     """One generated cell per size entry of the transistors (instance -> entry, drain, gate, source, body), the
-    chains and the capacitors; with optional_caps a capacitor missing from the sizes is left out."""
+    chains and the capacitors; with optional_caps a capacitor missing from the sizes is left out.
+
+    A chain named in turned gets its guard ring contacts on its right side, which a quarter turn brings to the
+    bottom."""
     wanted = {}
     for key in dict.fromkeys(entry for entry, *_ in transistors.values()):
         device = sizing.mos(sizes, key, cell)
@@ -50,14 +53,23 @@ def row_requests(cell, transistors, chains, capacitors, sizes, optional_caps):
                               nf=device["nf"], guard=1, topc=1, botc=0, viagb=100)
     for key in chains:
         chain = sizing.resistor(sizes, key, cell)
+        contacts = {"viagb": 0, "viagt": 0, "viagl": 0, "viagr": 100} if key in turned else {"viagb": 100}
         wanted[key] = request(f"{cell}_{key}", chain["model"], w=chain["w_um"], l=chain["l_um"],
-                              nx=sizing.segments(chain, key, cell), guard=1, viagb=100)
+                              nx=sizing.segments(chain, key, cell), guard=1, **contacts)
     for key in capacitors:
         if key in sizes["capacitors"] or not optional_caps:
             cap = sizing.capacitor(sizes, key, cell)
             sizing.instances(cap, key, cell)
             wanted[key] = request(f"{cell}_{key}", cap["model"], w=cap["w_um"], l=cap["l_um"])
     return wanted
+
+
+def long_chains(cell, chains, capacitors, sizes):
+    """The chains of more than one segment whose segments are longer than the side of the cell's widest MiM
+    square; drawn upright, they would stand above a row of squares."""
+    side = max(sizing.capacitor(sizes, key, cell)["w_um"] for key in capacitors)
+    return tuple(key for key in chains if sizing.resistor(sizes, key, cell)["l_um"] > side
+                 and sizing.segments(sizing.resistor(sizes, key, cell), key, cell) > 1)
 
 
 def script(requests):
@@ -210,4 +222,22 @@ def flipped(device):
         elif isinstance(value, list):
             value = [mirrored(item) for item in value]
         values[SWAPPED.get(name, name)] = value
+    return type(device)(**values)
+
+
+def quarter_turned(rect):
+    return Rect(rect.y1, -rect.x2, rect.y2, -rect.x1)
+
+
+def turned(device):
+    """A copy of a device's geometry as placed a quarter turn clockwise (Magic's orientation 90) at the origin.
+
+    The top of the device comes to its right side and its bottom to its left side; the lists keep their names."""
+    values = {}
+    for name, value in vars(device).items():
+        if isinstance(value, Rect):
+            value = quarter_turned(value)
+        elif isinstance(value, list):
+            value = [quarter_turned(item) for item in value]
+        values[name] = value
     return type(device)(**values)

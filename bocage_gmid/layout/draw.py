@@ -25,15 +25,20 @@ class Drawing:
     instances: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     flipped: set = field(default_factory=set)  # instances mirrored top to bottom
+    turned: set = field(default_factory=set)  # instances turned a quarter clockwise
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
         return rect
 
-    def place(self, cell, instance, dx, dy, flipped=False):
+    def place(self, cell, instance, dx, dy, flipped=False, turned=False):
+        if flipped and turned:
+            raise LayoutError(f"{self.name}: instance {instance} is both flipped and turned")
         self.instances.append((cell, instance, dx, dy))
         if flipped:
             self.flipped.add(instance)
+        if turned:
+            self.turned.add(instance)
 
     def port(self, name, layer, rect):
         self.ports.append((name, layer, rect))
@@ -41,7 +46,7 @@ class Drawing:
     def tcl(self):
         lines = [f"load {self.name}", "snap internal"]
         for cell, instance, dx, dy in self.instances:
-            orientation = " v" if instance in self.flipped else ""
+            orientation = " v" if instance in self.flipped else " 90" if instance in self.turned else ""
             lines.append(f"getcell {cell}{orientation} child 0 0 parent {dx}i {dy}i")
             lines.append(f"identify {instance}")
         for layer, rect in self.shapes:

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from . import devices
-from .draw import VIA1_UNITS, chain_joins, drain_source_straps, gate_bar, metal4_stack, via1, via2, via4
+from .draw import VIA1_UNITS, Drawing, chain_joins, drain_source_straps, gate_bar, metal4_stack, via1, via2, via4
 from .geometry import Rect, bounding, units
 from .magfile import LayoutError
 
@@ -23,6 +23,9 @@ END_VIA_INSET_UNITS = 80
 ATTEMPTS = 100
 LANDING_HALF_UNITS = 60
 LANDING_JOG_UNITS = units(1.0)  # short enough to keep clear of the next column's landing
+BAND_GAP_UNITS = units(0.6)
+END_VIA_OFFSET_UNITS = 40  # a via on a turned chain's end, in from the end's inner edge
+RESERVED_UNITS = 10 ** 7  # the array's outline over a reserved span
 
 # capacitor array
 ARRAY_GAP_UNITS = units(0.5)
@@ -46,10 +49,26 @@ class Crowded(LayoutError):
 
 
 @dataclass
+class Part:
+    """One chain of a band: its generated geometry and, turned, where the band places it."""
+    name: str
+    chain: devices.Resistor
+    local: devices.Resistor
+    origin: tuple
+
+
+@dataclass
+class Band:
+    """Chains turned a quarter and stacked one above the other, as one item of the row below the channel."""
+    bbox: Rect
+    parts: list
+
+
+@dataclass
 class Item:
     name: str
     key: str
-    kind: str  # "mos" or "chain"
+    kind: str  # "mos", "chain" or "band"
     nets: dict
     geometry: object
     well: bool
@@ -64,10 +83,32 @@ class Item:
         return max(self.geometry.bbox.width, needed) + self.extra
 
 
+def band(names, chains, generated):
+    """An Item of the chains in names, turned and stacked from the top down in that order."""
+    parts = []
+    nets = {}
+    y = 0
+    for name in names:
+        chain = devices.resistor(generated[name])
+        turned = devices.turned(chain)
+        origin = (-turned.bbox.x1, y - turned.bbox.y2)
+        local = devices.shifted(turned, *origin)
+        parts.append(Part(name, chain, local, origin))
+        y = local.bbox.y1 - BAND_GAP_UNITS
+        first, last = chains[name]
+        nets.update({f"{name}.first": first, f"{name}.last": last, f"{name}.body": "vss"})
+    geometry = Band(bounding(part.local.bbox for part in parts), parts)
+    return Item("_".join(names), names[0], "band", nets, geometry, well=False)
+
+
 def row_items(columns, transistors, chains, generated, sizes):
-    """The Items of every name in columns: a chain (first net, last net; body vss) or a transistor's instances."""
+    """The Items of every name in columns: a chain (first net, last net; body vss), a band of turned chains (a
+    tuple of their names) or a transistor's instances."""
     found = {}
     for name in (name for column in columns for side in column for name in side):
+        if isinstance(name, tuple):
+            found[name] = [band(name, chains, generated)]
+            continue
         if name in chains:
             first, last = chains[name]
             found[name] = [Item(name, name, "chain", {"first": first, "last": last, "body": "vss"},
@@ -143,11 +184,28 @@ def side_width(side):
 def place(drawing, cell, row, edge_y, flipped):
     """Place a row's devices centred in their slots, with their channel-side edges on edge_y."""
     for item in row:
+        if item.kind == "band":
+            place_band(drawing, cell, item, edge_y, flipped)
+            continue
         local = devices.flipped(item.geometry) if flipped else item.geometry
         dx = (item.slot[0] + item.slot[1] - local.bbox.width) // 2 - local.bbox.x1
         dy = edge_y - local.bbox.y1 if flipped else edge_y - local.bbox.y2
         drawing.place(f"{cell}_{item.key}", f"x{item.name}", dx, dy, flipped=flipped)
         item.placed = devices.shifted(local, dx, dy)
+
+
+def place_band(drawing, cell, item, edge_y, flipped):
+    if flipped:
+        raise LayoutError(f"{cell}: turned chains {item.name} lie below the channel only")
+    box = item.geometry.bbox
+    dx = (item.slot[0] + item.slot[1] - box.width) // 2 - box.x1
+    dy = edge_y - box.y2
+    parts = []
+    for part in item.geometry.parts:
+        origin = (part.origin[0] + dx, part.origin[1] + dy)
+        drawing.place(f"{cell}_{part.name}", f"x{part.name}", *origin, turned=True)
+        parts.append(Part(part.name, part.chain, devices.shifted(part.local, dx, dy), origin))
+    item.placed = Band(box.moved(dx, dy), parts)
 
 
 def link(item, net, layer, rect):
@@ -203,6 +261,37 @@ def chain_straps(drawing, cell, item):
         bar = drawing.paint("metal2", Rect(item.slot[0], y - half, item.slot[1], y + half))
         link(item, item.nets[role], "metal2", bar)
     ring_straps(drawing, cell, item)
+
+
+def band_straps(drawing, cell, item):
+    """Join each turned chain's segments and bring its ends onto metal2 bars and its ring onto a metal1 bar, all
+    across the slot.
+
+    The joins lie on the outer edges of the ends, so each end's via sits on its inner half."""
+    half = SINGLE_BAR_UNITS // 2
+    for part in item.placed.parts:
+        joins = Drawing("joins")
+        first, last, last_on_top = chain_joins(joins, part.chain)
+        for layer, rect in joins.shapes:
+            drawing.paint(layer, devices.quarter_turned(rect).moved(*part.origin))
+        first = devices.quarter_turned(first).moved(*part.origin)
+        last = devices.quarter_turned(last).moved(*part.origin)
+        if first.center_y == last.center_y:
+            raise LayoutError(f"{cell}: {part.name} has its two ends in one line; a turned chain needs two "
+                              f"segments at least")
+        first_x = first.x2 - END_VIA_OFFSET_UNITS
+        last_x = last.x1 + END_VIA_OFFSET_UNITS if last_on_top else last.x2 - END_VIA_OFFSET_UNITS
+        for role, end, x in (("first", first, first_x), ("last", last, last_x)):
+            x -= x % GRID_UNITS
+            via1(drawing, x, end.center_y, m1="h", m2="h")
+            bar = drawing.paint("metal2", Rect(item.slot[0], end.center_y - half, item.slot[1], end.center_y + half))
+            link(item, item.nets[f"{part.name}.{role}"], "metal2", bar)
+        if len(part.local.ring_metal) != 1:
+            raise LayoutError(f"{cell}: {part.name}: expected the guard ring's metal on one side, "
+                              f"found {len(part.local.ring_metal)} pieces")
+        ring = part.local.ring_metal[0]
+        bar = drawing.paint("metal1", Rect(item.slot[0], ring.y1, item.slot[1], ring.y2))
+        link(item, item.nets[f"{part.name}.body"], "metal1", bar)
 
 
 def wells(drawing, row):
@@ -306,7 +395,7 @@ def verticals(drawing, cell, rows, trunk_y, taken):
     """One metal3 line per net of each device down or up to its trunk, placed tightest first."""
     wanted = []
     for item in rows:
-        lanes = list(dict.fromkeys(item.nets[role] for role in LANES[item.kind]))
+        lanes = list(dict.fromkeys(item.nets[role] for role in LANES.get(item.kind, item.nets)))
         left = item.slot[0] + SLOT_MARGIN_UNITS
         usable = item.slot[1] - item.slot[0] - 2 * SLOT_MARGIN_UNITS
         for net, shapes in item.links.items():
@@ -368,6 +457,8 @@ def route(drawing, cell, top, bottom, caps, columns, ports, groups):
     for item in top + bottom:
         if item.kind == "chain":
             chain_straps(drawing, cell, item)
+        elif item.kind == "band":
+            band_straps(drawing, cell, item)
         else:
             mos_straps(drawing, cell, item, channel_below=item in top)
 
@@ -442,9 +533,13 @@ def bottom_reach(cap):
     return max(cap.plate.x2, cap.top.x1 + 60 + COLUMN_PITCH_UNITS - BOTTOM_OVERHANG_UNITS) + BOTTOM_OVERHANG_UNITS
 
 
-def profile(row, width):
-    """The skyline of the top row, seen from the channel, with room around each device for the MiM rules."""
+def profile(row, width, reserved=0):
+    """The skyline of the top row, seen from the channel, with room around each device for the MiM rules.
+
+    No capacitor goes over the first reserved units of the width."""
     skyline = [(0, width, 0)]
+    if reserved:
+        skyline = raised(skyline, 0, reserved, RESERVED_UNITS)
     for item in row:
         height = item.geometry.bbox.height + ARRAY_GAP_UNITS
         skyline = raised(skyline, item.slot[0] - CAP_HGAP_UNITS, item.slot[1] + CAP_HGAP_UNITS, height)
@@ -558,11 +653,17 @@ def cap_terminals(drawing, cap):
     via4(drawing, x, y)
 
 
-def arrange(cell, caps, widths, skyline, height):
+def arrange(cell, caps, widths, skyline, height, room=None, natural=0):
+    return scored(cell, caps, widths, skyline, height, room, natural)[1:]
+
+
+def scored(cell, caps, widths, skyline, height, room=None, natural=0):
     """The cell width and the placed capacitors, with their columns, that give the least area.
 
     skyline(width) gives the top row's outline for a width, and the rows below the array are height tall.
-    Packings are tried from the smallest area up until one leaves room for every metal5 column."""
+    Packings are tried from the smallest area up until one leaves room for every metal5 column. Given a room
+    width, the lowest packing no wider than room wins instead, and the one of least area only when none fits;
+    natural is how far right the devices reach."""
     orders = [
         sorted(caps, key=lambda cap: (-cap.geometry.plate.height, cap.name)),
         sorted(caps, key=lambda cap: (-cap.geometry.plate.width, cap.name)),
@@ -573,13 +674,105 @@ def arrange(cell, caps, widths, skyline, height):
         outline = skyline(width)
         for number, order in enumerate(orders):
             origins = pack(cell, order, width, outline)
-            tall = max([top for _, _, top in outline]
+            tall = max([top for _, _, top in outline if top < RESERVED_UNITS]
                        + [y + footprint(cap.geometry)[1] for cap, (_, y) in zip(order, origins)])
-            candidates.append((width * (height + tall), width, number, origins))
-    for _, width, number, origins in sorted(candidates):
+            candidates.append((width * (height + tall), width, number, origins, tall))
+    best = None
+    for area, width, number, origins, tall in sorted(candidates):
         placed = packed(orders[number], origins)
         try:
-            return width, placed, assign_columns(cell, placed)
+            columns = assign_columns(cell, placed)
         except LayoutError:
             continue
-    raise LayoutError(f"{cell}: no packing of the capacitors leaves room for their metal5 columns")
+        if room is None:
+            return None, width, placed, columns
+        key = preference(extent(placed, columns, natural), tall, area, room)
+        if best is None or key < best[0]:
+            best = (key, width, placed, columns)
+    if best is None:
+        raise LayoutError(f"{cell}: no packing of the capacitors leaves room for their metal5 columns")
+    return best
+
+
+def extent(caps, columns, natural):
+    """How wide a packing is: devices from 0 to natural, capacitor cells, bottom-plate tabs and metal5 columns."""
+    lefts = [0] + [cap.geometry.bbox.x1 for cap in caps] + [x - COLUMN_UNITS // 2 for x, _, _ in columns]
+    rights = [natural] + [cap.geometry.bbox.x2 for cap in caps] + [cap.geometry.strip.x2 + 16 for cap in caps]
+    rights += [x + COLUMN_UNITS // 2 for x, _, _ in columns]
+    return max(rights) - min(lefts)
+
+
+def preference(width, tall, area, room):
+    """Sort key of a packing for a room width: those that fit first, lowest first; the others by area."""
+    return (0, tall, area) if width <= room else (1, area, 0)
+
+
+# CHOICE OF THE ROWS
+
+def variants(turned, upright, pchannel, nchannel):
+    """Column lists for every way to stack the turned chains into bands, each band in the row below the channel,
+    with the n-channel transistors above the channel or below it.
+
+    A column of the upright chains and the transistors comes after the bands or before them."""
+    for bands in partitions(list(turned)):
+        columns = [((), (tuple(names),)) for names in bands]
+        device_columns = [(tuple(upright) + tuple(pchannel) + tuple(nchannel), ())]
+        if nchannel:
+            device_columns.append((tuple(upright) + tuple(pchannel), tuple(nchannel)))
+        for column in device_columns:
+            yield columns + [column]
+            if columns:
+                yield [column] + columns
+
+
+def partitions(names):
+    """Every split of names into groups that keep their order, the groups in order of their first name."""
+    if not names:
+        yield []
+        return
+    first, rest = names[0], names[1:]
+    for tail in partitions(rest):
+        yield [[first]] + tail
+        for index in range(len(tail)):
+            yield [[first] + tail[index]] + tail[:index] + tail[index + 1:]
+
+
+def packing(cell, options, found_items, caps, extra, channel_units, room, reserved=0, step_units=units(2)):
+    """The rows and the packed capacitors, with their columns, of the lowest of the column lists in options that
+    fits the room; the one of least area when none fits.
+
+    A list fits when the cell is no wider than room and no device above the channel starts within the reserved
+    span, where no capacitor goes either."""
+    best = None
+    for columns in options:
+        found = found_items(columns)
+        top, bottom, natural = assign_slots(columns, found, extra)
+        below = max([item.geometry.bbox.height for item in bottom], default=0)
+        narrowest = max([natural] + [reserved + footprint(cap.geometry)[0] for cap in caps])
+        widest = max(narrowest, natural + sum(footprint(cap.geometry)[0] for cap in caps))
+        key, _, placed, placed_columns = scored(cell, caps, range(narrowest, widest + 1, step_units),
+                                                lambda width: profile(top, width, reserved), channel_units + below,
+                                                room, natural)
+        fits, tall, area = key
+        clear = all(item.slot[0] >= reserved for item in top)
+        rank = (0, tall + below, area) if fits == 0 and clear else (1, area if fits == 0 else tall, 0)
+        if best is None or rank < best[0]:
+            best = (rank, top, bottom, placed, placed_columns)
+    if best is None:
+        raise LayoutError(f"{cell}: no arrangement of its rows")
+    return best[1:]
+
+
+
+
+def reference_rows(cell, generated, sizes, extra, room, reserved, parts, channel_units):
+    """The rows, capacitors and metal5 columns of a reference cell packed for its room in front.
+
+    parts holds the cell's transistors, chains, capacitors, p-channel and n-channel instance names."""
+    transistors, chains, table, pchannel, nchannel = parts
+    turned = devices.long_chains(cell, chains, table, sizes)
+    upright = [name for name in chains if name not in turned]
+    caps = capacitors(cell, generated, sizes, table)
+    return packing(cell, variants(turned, upright, pchannel, nchannel),
+                   lambda columns: row_items(columns, transistors, chains, generated, sizes), caps, extra,
+                   channel_units, room, reserved)

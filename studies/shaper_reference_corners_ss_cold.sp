@@ -1,0 +1,12 @@
+shaper_reference at ss_cold (ss devices at -40 C), res and cap nominal: level, filtered output, ripple and step
+
+.control
+set corner = ss_cold
+set supplies = ( 1.6 1.8 )
+.endc
+
+.param temp_c=-40
+.temp -40
+.include shaper_reference_circuit.sp
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.end

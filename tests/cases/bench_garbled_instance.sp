@@ -1,0 +1,15 @@
+Supply bench whose instance of front has lost its vss node, a test input that the bench check must fail
+
+* DEVICE UNDER TEST
+xdut in csa_out out rst trim0 trim1 trim2 vref_csa vref_sh ibias vdd front
+
+* SOURCES
+vdd vdd 0 {vdd}
+iref vdd ibias 2u
+vrst rst 0 0
+
+* ANALYSIS
+.control
+op
+.endc
+.end

@@ -57,11 +57,25 @@ Every point of the same run passes. The largest errors of the refined set agains
 The ENC equation takes gm, the thermal noise (gamma) and the flicker PSD at 1 Hz with its exponent from the tables, at each device's simulated current. With the CR-RC weighting at τ = 1 µs, normalised to the peak of a step, a charge PSD S_Q(f) = W + F·f^-α gives ENC² = e²·(W/(8τ) + F·(2πτ)^(α-1)·B((3-α)/2, (1+α)/2)/2)/q². The terms are:
 
 - input pair and mirror load: each drain current PSD times (Ct/gm1)², with Ct = Cdet + Cin + Cf + the xhigh_po capacitance at `in`.
-- tail: the tail current moves the pair's common source by i/(gm1a + gm1b), and the gate-source and gate-well capacitance of the pair's side at `in` turns that into charge. The bias mirrors (m10, m9, m8) reach the tail through their mirror ratios. This term does not grow with Cdet.
+- tail: the tail current moves the pair's common source by i/(gm1a + gm1b), and the gate-source and gate-well capacitance of the pair's side at `in` turns that into charge. This term does not grow with Cdet.
+- bias mirrors and the bias filter: the noise voltage of m10, m9 and m8 at `pbias` reaches the gate of the tail m5 through the filter's pole 1/(1 + s·τf), τf = (Rbias + 1/gm10)·(Cbias + the gate capacitance of m5 and m7), and the tail turns it into charge as above. The thermal noise 4kT·Rbias of `rbias` takes the same path. Rbias is the sized value and Cbias the MiM capacitance of the operating point. With the pole the CR-RC weighting stays in closed form (white noise keeps 1/(1 + τf/τ)² of its weight).
 - Rrst: with the reset open, the Rrst ladder is open at the switch, and its noise current into the held input is 4kT·ω²·ΣR·C², a white charge PSD.
 - the second stage (m6, m7) and the off switch are not carried here (the plan carries the second stage up to the loop bandwidth).
 
-The bench `benches/enc.sp` runs `csa_amp` and `csa_fb` with the reset open, the 1 GH DC path, a noiseless CR-RC of ideal buffers and `noisy=0` resistors, and a 2 fC injection for the gain. It includes `benches/xhigh_po_noise.spice` before the kit's library to restore the body noise of every xhigh_po segment and fails unless every segment shows its restoring resistor.
+The bench `benches/enc.sp` runs `csa_amp` and `csa_fb` with the reset open, the 1 GH DC path, a noiseless CR-RC of ideal buffers and `noisy=0` resistors, and a 2 fC injection for the gain. It includes `benches/xhigh_po_noise.spice` before the kit's library to restore the body noise of every xhigh_po segment (Rrst in `csa_fb` and `rbias` in `csa_amp`) and fails unless every segment of both cells shows its restoring resistor.
+
+The loop bench instances the drawn `csa_reference` beside the CSA, so the transistor points include its netlist, and the VCCS points stand in for it with a source at `vref_csa`. The operating point of every device is printed to a file of its own (`op_values.txt` in the point's folder) rather than into the log, because ngspice's unbuffered warnings can split a line of the buffered log.
+
+With the bias filter, from `make calibrate` run on the sizes of the plan in the design plan note (Chosen point), before they were committed:
+
+| Point | Equation (e-) | .noise (e-) | Difference |
+|---|---|---|---|
+| design_2p | 166.4 | 164.3 | +1.2 % |
+| design_5p | 373.7 | 358.2 | +4.3 % |
+
+Per device at Cdet 2 pF (.noise against equation, e-): m3a 102.5 against 104.7, m3b 104.6 against 104.7, m1a 58.1 against 53.2, m1b 46.0 against 53.2, rbias 8.3 against 7.8, m5 7.2 against 6.7, Rrst 2.1 against 2.2, m8 0.9 against 0.9, m9 0.4 against 0.4, m10 0.3 against 0.3. The second stage gives 4.0 e- (m6) and 1.8 e- (m7) in .noise, and the heads of `rbias` 0.2 e-. The same run misses on the point low_second_stage, where PM from the tables is 30.0° against 37.3° simulated (-7.3°) with the tail group at L = 2 µm. That miss is not on the pending list yet.
+
+Before the bias filter, on the sizes of the first plan:
 
 | Point | Equation (e-) | .noise (e-) | Difference |
 |---|---|---|---|
@@ -70,7 +84,7 @@ The bench `benches/enc.sp` runs `csa_amp` and `csa_fb` with the reset open, the 
 
 Per device, from the same run at Cdet 2 pF (.noise against equation, e-): m3a 106.1 against 107.6, m3b 107.9 against 107.6, m8 71.3 against 73.6, m1a 60.9 against 56.9, m1b 51.7 against 56.9, m9 33.1 against 32.9, m10 24.8 against 24.7, m5 6.6 against 6.0, Rrst 2.2 against 2.2. The second stage gives 4.1 e- (m6) and 2.2 e- (m7) in .noise.
 
-On the first-cut sizes, with `vref_csa` at 0.4 V, the same bench gave 348.6 e- at 2 pF against 345.3 e- from the equation. The mirror load's flicker noise was about 310 e- of that, and the 2 µA bias diode m8, which reaches the tail with a current gain of 70, about 100 e-. The design plan sized the load for its flicker noise (`doc/plan.md`). The bias chain still gives about 80 e-, because the tail-gate filter is not built yet.
+On the first-cut sizes, with `vref_csa` at 0.4 V, the same bench gave 348.6 e- at 2 pF against 345.3 e- from the equation. The mirror load's flicker noise was about 310 e- of that, and the 2 µA bias diode m8, which reaches the tail with a current gain of 70, about 100 e-. The design plan sized the load for its flicker noise and filters the tail gate (see the design plan note), which takes the bias chain from about 80 e- to about 1 e-.
 
 ## Hazards
 

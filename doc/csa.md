@@ -42,11 +42,47 @@ The phase margin at tt was compared with a hand calculation from the operating p
 
 A study of the reset switch opening at tt (`studies/reset_pedestal_tt.sp`, schematic netlists) gives a step of +1.40 mV at `csa_out`, +0.140 fC with Cf. With the switch on the input side of Rrst the same deck gives +0.519 fC.
 
+## Layout
+
+`csa_amp` is drawn as one strip around a channel of metal2 trunks, one for each net. The NMOS row (mirror load, second stage and bias mirror) lies below the channel, and the input pair and the bias row (m5, m7 and m10 in one n-well) lie above it. Every device drops one metal3 line per net to its trunk. Right of the devices follow Cc, the squares of cbias and the chain rbias, each of them across the channel:
+
+- Cc and every cbias square take the top plate from a metal4 tab to a via stack on its trunk and the bottom plate from a metal3 tab. No wire runs over a plate on metal3 or metal4. The trunks of `vdd` and `pgate` pass under Cc on metal2 to the squares, and those of `pbias`, `pgate` and `vss` pass under Cc and the squares to the chain.
+- rbias is turned a quarter, so that its long segments lie along the strip and the chain is about as tall as the squares. Its guard ring has contacts on one side only, which the turn brings to the bottom. The first end (`pbias`), the last end (`pgate`) and the ring (`vss`) drop on metal3 to their trunks, so the ends must lie above and below the channel. A chain of too few segments for that fails with a message that names the count.
+
+`csa_reference` and `shaper_reference` are each drawn around a channel of metal2 trunks. The devices and any short chain lie in a row above the channel, with the MiM squares of the filter packed beside and above that row. A chain of two or more segments that are longer than the side of the cell's squares would stand above a row of squares, so it is turned a quarter like rbias and lies in a band below the channel:
+
+- Its guard ring has contacts on one side only, which the turn brings to the bottom. Its ends come onto metal2 bars and its ring onto a metal1 bar, each across the band, and they rise on metal3 to their trunks.
+- Several turned chains may share one band, stacked one above the other. The n-channel devices may lie beside the bands below the channel.
+- A turned chain of one segment would have both ends in one line, so such a chain stays upright.
+
+Each generator tries every way to group its turned chains into bands, with the n-channel devices above or below the channel and the devices left or right of the bands. It packs the squares for the place that its cell takes in `front`:
+
+- `csa_reference` is packed for the room right of the shaper below the amplifier. Its width is what the amplifier leaves after the shaper, the gaps and the tracks of the reference's own corridor.
+- `shaper_reference` is packed for the room below the shaper, which is as wide as the amplifier and the room below the feedback cell together. Under the shaper and the corridor of `csa_reference` it must stay low, so no square and no device above the channel lies there. Its squares lie further right, below `csa_reference`.
+- Of the packings that fit, the generator takes the lowest, because every micrometre of depth costs the whole width of `front`. When none fits, it takes the packing of least area.
+
+The widths come from the saved layouts of `csa_amp`, `csa_fb` and `shaper`, so those cells must be drawn before the references (`make layout` draws them in that order). A reference generator that finds one of them missing fails with a message that names it.
+
+In `front`, `csa_reference` and `shaper_reference` (when the sizes hold its entries) each take one of three places: below the shaper, right of the shaper below the amplifier, or right of the amplifier. The generator takes the arrangement of least area in which every port has a clear way out, so a reference that fits no room still finds a place. The shaper and a reference right of it are placed a gap below the lowest shape of the amplifier over their own width, not below its box, so they rise into the room that the amplifier's strip leaves beside its taller bias filter chain. A reference right of the shaper leaves to the left into a corridor of its own between the shaper and the reference, and a bus directly below the shaper and the feedback cell joins that corridor to the one on the left edge. A reference below the shaper starts at the left edge of the feedback cell and joins the corridor on the left edge like the shaper. It is placed as high as its shapes keep a gap below the shaper, the bus, the corridor and the references right of the shaper, so its bands and channel run under the shaper and its squares lie below `csa_reference`. In the corridor on the left edge the tracks of `vref_csa` and `vref_sh` are the outermost, furthest from the track of `in`, and they carry the port labels of `front`.
+
+The areas below are from `make netlists layout` and `signoff run signoff/csa_channel.toml --only drawn` on the sizes in `design/sizes.json` with segments of up to 160 µm, on a copy of the working tree based on commit ebab458. DRC, LVS and extraction pass for all six cells. The figures with upright chains are from the same check on the same sizes before the chains of the references were turned.
+
+| Cell | Area with upright chains (µm²) | Area (µm²) | Width x height (µm) |
+|---|---|---|---|
+| csa_amp | 15857 | 15857 | 531.1 x 29.9 |
+| csa_fb | 328.6 | 328.6 | 8.8 x 37.4 |
+| shaper | 13893 | 13893 | 236.5 x 58.9 |
+| csa_reference | 11734 | 11573 | 267.6 x 43.3 |
+| shaper_reference | 15432 | 23437 | 537.4 x 43.7 |
+| front | 143570 | 67010 | 554.9 x 120.8 |
+
+`shaper_reference` grows as a cell because its bands run the width of `front` under the shaper, where the upright chains left an empty column before.
+
 ## Hazards and special cases
 
 - The locked phase-margin row runs its 40 mismatch samples at tt only, so the project adds a row with the same bound at tt, ss and ff. The reset-closed margin is printed as a project row and bounded by a goal.
 - The kit's models are binned by the width on the netlist line. A line with the total width and `nf` would pick the bin of a much wider device than the drawn finger (the bias mirror then carried 61 % of its planned current), so the netlists give one line per finger, as the extraction does, and the plan draws every finger at the tables' width.
 - The loop bench sets `.nodeset` values near the operating point. Without them Newton fails from zero, and the gmin stepping that follows overflowed the xhigh_po body expression in one mismatch sample with the reset closed, which voids the run.
 - Magic's extraction adds the overlap of metal4 over metal3 to each MiM as wiring capacitance (about 4.9 fF across Cf), which raises the effective Cf by about 5 %.
-- The cells take `vref_csa` from a bench source. The vss-referred reference and its filter, which set the noise and the supply rejection of this node, are not built yet.
+- `vref_csa` comes from `csa_reference` inside `front`, and the loop bench instances the extracted `csa_reference` beside `csa_amp` and `csa_fb`. No bench drives `vref_csa` or `vref_sh` (`tests/test_benches.py` fails a bench deck that does). The calibration's noise deck of the bare CSA (`benches/enc.sp`) still holds `vref_csa` from a source, because it is also the .noise input there, and the reference's noise is a term of its own in the plan.
 - The layout generator reads Magic's .mag files with its own parser (`bocage_gmid/layout/magfile.py`). KLayout's Python module (0.30.12 in `$PYTHON_EXE`) reads .mag too, and we tried it on the generated devices. It keeps the shapes, labels and cell-level metadata (lambda, technology, timestamp), but it drops each cell's `<< properties >>` section, where Magic's device generators store the parameters that they actually drew (`nf`, `nx` and every value that their check step may have changed). The generator reads those properties to fail when a device differs from the request and to find fingers and segments, so the hand parser stays. It reads the few record types that Magic writes for our cells and fails on any other line.

@@ -1,48 +1,113 @@
 # Design plan of the CSA
 
-`make plan` sizes `csa_amp`, `csa_fb` and `shaper` from the lookup tables and writes `design/sizes.json`, following the knowledge-based plan of Section IV of *Practical Aspects of Script-Based Analog Design Using Precomputed Lookup Tables*. The two knobs are the input pair's gm/ID (6 to 26 S/A) and L (every L of the pfet_01v8 table from 0.5 µm up) at Cdet = 2 pF. The shaper is sized first (see Shaper below), so that the ENC of every point carries its drawn resistors and its amplifier. The inputs are in `design/plan.toml`. CI runs the plan again and compares the sizes with the committed file.
+`make plan` sizes `csa_amp`, `csa_fb` and `shaper` from the lookup tables and writes `design/sizes.json`, following the knowledge-based plan of Section IV of *Practical Aspects of Script-Based Analog Design Using Precomputed Lookup Tables*. The knobs are the input pair's gm/ID (6 to 26 S/A) and L (every L of the pfet_01v8 table from 0.5 µm up) and the tail group's gm/ID (8, 10 and 12 S/A) and L (1 and 2 µm), at Cdet = 2 pF. The point of least ENC at ss is kept, because ss is the corner where the ENC is highest and where the design target of 150 e- applies. The shaper is sized first (see Shaper below), so that the ENC of every point carries its drawn resistors and its amplifier. The inputs are in `design/plan.toml`. CI runs the plan again and compares the sizes with the committed file.
 
 ## Method
 
-For each knob point and each candidate of the mirror load (L of 1 to 8 µm, gm/ID of 8 to 21 S/A), the plan:
+For each knob point and each candidate of the mirror load (L of 1, 2, 3, 4 and 8 µm, gm/ID of 8 to 21 S/A), the plan:
 
 - takes ID/W, gm, gds and the capacitances per µm from the tt tables at the estimated node voltages,
 - sets Cc for a loop bandwidth β·gm1/(2π·Cc) of 5 MHz,
 - finds by bisection the least second-stage current for which the refined equations of the calibration (with the mirror doublet) give 63° with the reset open and 48° with it closed (the limits plus 3°), the pair taking the rest of the 180 µA share,
-- computes the ENC at τ = 1 µs from the calibrated equation with every term: pair, load, tail, the bias mirrors through the tail, the second stage up to the loop bandwidth, Rrst, the reference filter's R·C² (at the plan's 10 MΩ into 13 pF, until that cell exists), and the drawn shaper's resistors and amplifier,
-- checks the headroom window and the reset switch at every corner and crossing with a table (tt, ss, ff, ss at -40 °C, ff at 100 °C) at the lowest supply of 1.60 V.
+- computes the ENC at τ = 1 µs at tt from the calibrated equation with every term (see ENC terms below),
+- computes the same ENC at ss, with the point's widths and currents looked up in the ss tables (100 °C) at 1.60 V and the passives at their ss values,
+- checks the headroom window and the reset switch at every corner and crossing with a table (tt, ss, ff, ss at -40 °C, ff at 100 °C) at the lowest supply of 1.60 V,
+- checks that the bias filter's terms stay at 8 e- or less at tt and at ss with `rbias` at 30 MΩ.
 
 The window's top is VDD less the tail's vdsat (plus 20 mV) and the pair's VSG, its floor is the second-stage input's vdsat, and the level plus a 50 fC step at cap low must stay below VDD less the second-stage load's vdsat. The reference `vref_csa` is planned as I·R in xhigh_po. Its spread at each corner is the resistor corner (±15 %, high at ss and ss -40 °C, low at ff and ff 100 °C), the model card's temperature factor (tc1 = -2.47·10⁻³/K, tc2 = 2.7·10⁻⁶/K² from 25 °C, applied by hand), ±2 % of mirror mismatch and ±5 % of `ibias`. The whole spread must fit every corner's window, and the nominal sits at the geometric middle of what fits. The reset switch needs VGS - Vth ≥ 0.2 V at VSB equal to the highest reset level of each corner. A point that fails is dropped with the corner named in `build/plan/sweep.csv`.
 
-The least-ENC point that passes is completed: every transistor of `csa_amp` is drawn with the 5 µm finger of the tables, so the tables hold the drawn device; the finger counts are rounded, the currents follow the mirror ratios, Cc is drawn as a square MiM, the loop is evaluated again with the drawn sizes, and the second stage is raised one finger at a time (the pair giving up as much) until both margins hold.
+The point of least ENC at ss that passes is completed: every transistor of `csa_amp` is drawn with the 5 µm finger of the tables, so the tables hold the drawn device; the finger counts are rounded (the pair gives up a tail finger where the rounding passes the budget), the currents follow the mirror ratios, Cc is drawn as a square MiM, the loop is evaluated again with the drawn sizes, and the second stage is raised one finger at a time (the pair giving up as much) until both margins hold. The drawn point is then evaluated at tt and at ss once more, and `rbias` is cut to the least chain that keeps the filter's terms within 8 e-.
+
+## Bias filter
+
+The tail m5 and the second-stage load m7 mirror the m10 diode. Their gates no longer sit on the diode node `pbias` but on `pgate`, which `rbias` (a res_xhigh_po_0p35 chain, body at vss) feeds from `pbias` and `cbias` (MiM) holds to vdd. Without the filter the noise voltage of m8, m9 and m10 at `pbias` moved the tail current and, through the gate-source capacitance of the pair's side at `in`, the input charge, about 80 e- in the calibration of the first plan.
+
+| Net | Devices |
+|---|---|
+| `pbias` | drain and gate of m10, drain of m9, first segment of `rbias` |
+| `pgate` | last segment of `rbias`, top plate of `cbias`, gates of m5 and m7 |
+| vdd | bottom plate of `cbias`, sources of m5, m7 and m10 |
+
+`cbias` returns to vdd, so that the gates of m5 and m7 follow the supply with their sources and VSG stays constant under ripple. Returned to vss, the filter would hold the gates still while the sources move, and nearly the whole ripple would reach the pair's common source.
+
+The mirrors' noise and the thermal noise 4kTR of `rbias` reach the gates through one pole, 1/(1 + s·τf) with τf = (R + 1/gm10)·(Cbias + Cgg,5 + Cgg,7). The gates of m5 and m7 (2.9 pF at the chosen point) add to the 4 pF of `cbias`. The ENC equation refers the `rbias` voltage to the input as it does the m10 noise voltage, through gm5 and the gate-source and gate-well capacitance of the pair's side at `in` over the pair's gm. The CR-RC weighting with the pole is in closed form (the partial fractions of the integrand in f², see `equations.crrc_weight`). White noise keeps 1/(1 + τf/τ)² of its unfiltered weight. The resistor's term falls only as 1/√R above the pole, because its own noise grows with R, so the chain, not the capacitor, sets the filter's cost.
+
+The plan draws `cbias` from `[bias_filter] capacitance_f` (4 pF as three 25.67 µm squares, 1,977 µm² of MiM against the section's 2,000 µm²). The sweep holds `rbias` at 30 MΩ and drops points whose filtered mirror terms or `rbias` term pass 8 e- at tt or ss. The chosen point's chain then starts from 10 MΩ and grows until every one of those terms is 8 e- or less at both corners, and the plan fails where 30 MΩ does not reach that.
+
+| Part | Plan (`make plan` on the scratch configuration below) |
+|---|---|
+| `rbias` | 75 segments of 39.95 µm, 22.07 MΩ |
+| `cbias` | 3 squares of 25.67 µm, 4.00 pF |
+| pole with the gates | 1.05 kHz |
+| `rbias` term, tt / ss | 7.6 / 8.0 e- |
+| m8, m9, m10 through the filter, ss | 0.9, 0.4, 0.3 e- |
+
+At power-up the gates of m5 and m7 follow `pbias` with τf of about 0.15 ms, so the tail and the second stage settle to their current within about 1 ms of `ibias`. The gate leakage of m5 and m7 at 100 °C flows through `rbias` and offsets `pgate` from `pbias`. It is not in the tables and has not been checked.
+
+The term limit of 8 e- is a choice of ours, and 8 e- adds about 0.14 e- to the ENC at ss in quadrature. A limit of 5 e- would need about 58 MΩ (197 segments) at the chosen point. Before the sweep checked the filter's terms, it chose a point with the pair at 17 S/A, the load at L = 3 µm and 15 S/A and the tail group at 12 S/A, 219.9 e- at ss against 228.5 e- now, but that point needed about 176 MΩ for 5 e- and more than 40 MΩ for 10 e-.
 
 ## Chosen point
 
-From the `make plan` run of 25 December 2026 (sweep 34.5 s, forward evaluation of 10⁵ points 7.5 s, on 8 cores with one Python thread):
+From `PYTHONPATH=. .venv/bin/python -m bocage_gmid plan --config <scratch copy of design/plan.toml> --luts build/luts --out <scratch> --sizes <scratch>`, where the scratch copy adds a provisional `[noise] vref_sh_c2 = 1.39e-36` (20 e-) until the vref_sh reference gives its own term. The run took 68.8 s (shaper 22.4 s, sweep 34.1 s, forward evaluation of 10⁵ points 6.9 s) on a shared 8-core machine with one Python thread. The Simulated column is from `make calibrate` run on those sizes (`--config` pointing at them).
 
 | Figure | Plan | Simulated |
 |---|---|---|
-| pair gm/ID, L | 15 S/A, 0.5 µm (16 fingers in each of 2 instances per side) | |
+| pair gm/ID, L | 16 S/A, 0.5 µm (25 fingers in each of 2 instances per side) | |
 | load (m3a, m3b, m6) | L = 2 µm, 18 S/A | |
+| tail group (m10, m5, m7) | L = 2 µm, 10 S/A (9.2 S/A at the drawn fingers) | |
 | pair current per side, second stage | 83.3 µA, 13.3 µA (180 µA in all) | |
 | bias mirrors | 12 µA (m10 and m9 at 10 µA, m8 at 2 µA) | |
-| Cc | 1.712 pF | |
-| PM, reset open | 71.4° | 73.0° at tt (`make calibrate`); 69.6° to 72.3° at tt, ss and ff and at least 70.9° over the tt mismatch samples (`signoff run`) |
-| PM, reset closed | 53.0° | 51.9° to 53.1° at tt, ss and ff (`signoff run`) |
-| ENC of the CSA at 2 pF | 191.3 e- | 189.8 e- (`benches/enc.sp`, `make calibrate`) |
-| ENC of the CSA at 5 pF | 405.0 e- | 390.5 e- (the same run) |
-| ENC with reference filter and shaper, 2 pF / 5 pF | 202.9 / 420.3 e- with the shaper resistors at 275 kΩ and 725 kΩ and no amplifier term; 215.2 / 426.3 e- with the drawn shaper (see Shaper) | not measured yet |
-| nominal `vref_csa` | 0.19 V | the loop and noise benches run at 0.19 V |
+| Cc | 1.754 pF | |
+| PM, reset open | 70.8° | 73.0° at tt (`make calibrate`) |
+| PM, reset closed | 52.3° | |
+| ENC of the CSA at 2 pF, tt | 166.8 e- | 164.3 e- (`benches/enc.sp`, `make calibrate`) |
+| ENC of the CSA at 5 pF, tt | 375.0 e- | 358.2 e- (the same run) |
+| ENC with references and shaper, 2 pF / 5 pF, tt | 195.1 / 398.9 e- | not measured yet |
+| ENC of the CSA at 2 pF, ss | 191.9 e- | not measured yet |
+| ENC with references and shaper at 2 pF, ss | 228.5 e- | not measured yet |
+| nominal `vref_csa` | 0.188 V | |
 
-The first-cut CSA had 348.6 e- at 2 pF in the same bench (with `vref_csa` at 0.4 V). The plan's load (L = 2 µm, 37 fingers per side) cuts the load's flicker noise from about 310 e- to about 150 e-, and the bias chain through the tail still gives about 80 e- (m8, m9 and m10), because the architecture's RC filter on the tail gate is not built yet.
+## ENC terms
 
-Of the 168 knob points, 75 pass every check, 75 cannot meet the margins within the budget (high gm/ID at long L, where the pair is large), and 18 have an empty window (low gm/ID, where the pair's VSG is high, at tt or ff). The forward evaluation draws L and gm/ID of the pair, the load and the tail group and both branch currents from seed 20261225. 43,070 of its 10⁵ points meet both margins, 29,963 of those fit the budget, and the least ENC among them is 185.1 e- with the reference and shaper terms, below the plan's 215.2 e-, because the forward draws also move the tail group's gm/ID and L, which the sweep holds at 12 S/A and 1 µm.
+Every term alone, in electrons at 2 pF, from the same run. At ss the tables are those of ss at 100 °C, the supply is 1.60 V, the resistors (Rrst, `rbias`, the reference filter, Rs and Rf) are at 1.15 times their nominal with the model card's temperature factor at 100 °C applied by hand (0.954 in all), and the capacitors (Cf, Cc, `cbias`, the reference filter) are high (1.115). The shaper amplifier's term at ss comes from its own devices in the ss tables at 1.60 V, with Rs and Rf at the corner and Cd and Cd2 at the trim that holds τ. The reference filter's term uses the drawn `csa_reference` filter. The vref_sh term is the provisional `[noise] vref_sh_c2` at both corners.
+
+| Term | tt | ss |
+|---|---|---|
+| input pair m1a, m1b | 75.2 | 88.2 |
+| mirror load m3a, m3b | 148.5 | 170.1 |
+| tail m5 | 6.5 | 7.5 |
+| m10, m9, m8 through the bias filter | 0.3, 0.4, 0.8 | 0.3, 0.4, 0.9 |
+| `rbias` | 7.6 | 8.0 |
+| second stage m6, m7 | 1.9 | 2.8 |
+| Rrst | 2.2 | 2.4 |
+| `vref_csa` reference filter | 44.9 | 45.9 |
+| shaper Rs, Rf | 49.9 | 60.5 |
+| shaper amplifier | 73.2 | 96.1 |
+| `vref_sh` reference (provisional) | 20.0 | 20.0 |
+| **total** | **195.1** | **228.5** |
+
+The chosen point misses the design target of 150 e- at ss by 78.5 e-. The term that stops it is the mirror load's flicker noise (170.1 e- at ss). Without it the ENC at ss would be 152.7 e-, and the shaper amplifier (96.1 e-) and the pair (88.2 e-) come next. The 300 e- limit is met by the prediction at both corners. `build/plan/plan.md` prints the same table and names the stopping term on every run, and `design/sizes.json` carries `enc_ss_2pf_e`, `enc_csa_ss_2pf_e` and the five largest terms at ss (`enc_ss_terms_e`).
+
+## Tail group and the forward evaluation
+
+With the filter, the tail group moves the ENC only through m5's own noise, the gain from the gate of m5 to the input (which sets the `rbias` term) and the window. In the same run the least ENC at ss that passes every check is:
+
+| Tail gm/ID | L = 1 µm | L = 2 µm |
+|---|---|---|
+| 8 S/A | 248.3 e- | 242.8 e- |
+| 10 S/A | 248.4 e- | 227.8 e- |
+| 12 S/A | 240.9 e- | 227.8 e- |
+
+At 8 S/A the tail's vdsat narrows the window, and at 1 µm the tail's flicker noise and the `rbias` term (through a smaller gate capacitance at `pgate`) cost 13 e- to 20 e-. In an earlier run of the same command with tail lengths of 0.5, 1 and 2 µm, load lengths without 3 µm and `rbias` fixed at 20 MΩ, without the term check, the three tail lengths gave 228.0 to 228.6 e- at 10 S/A, so 0.5 µm was left out of the knobs to keep the sweep near 35 s. Of the 1,008 knob points (168 of the pair times 6 of the tail group), 42 pass every check, 577 cannot meet the margins within the budget and 389 have an empty window at some corner (`build/plan/sweep.csv`).
+
+The forward evaluation draws L and gm/ID of the pair, the load and the tail group and both branch currents from seed 20261225, with the chosen `rbias`. 43,429 of its 10⁵ points meet both margins and 30,196 of those fit the budget. Their least ENC at tt is 174.4 e-, below the sweep's 195.1 e-, but the forward evaluation does not check the window. We ran the plan's window and switch checks (`plan.check_points` on the same tables) on the 200 best points of `build/plan/forward.csv`. 172 of them have an empty window, 156 with the floor at ff and 100 °C against the top at ss and -40 °C, most with the load at L = 4 µm and a low gm/ID, whose second-stage vdsat raises the floor. The best point that passes has 181.6 e- at tt, with the pair at 16.4 S/A and 0.5 µm, the load at L = 3 µm and 16.6 S/A, and the tail group at 2 µm and 11.8 S/A, and its `rbias` term at 30 MΩ is 7.5 e- at tt. It lies between the sweep's grid lines (pair gm/ID in steps of 1 S/A, load gm/ID 15 and 18 S/A), which leaves 13.5 e- at tt to a finer load grid. Its ENC at ss was not evaluated. The sweep's load lengths gained 3 µm from this comparison.
 
 ## Open points
 
-- `vref_csa` is still a port. The benches hold it at the plan's nominal, and a test keeps the two within 10 mV. The reference cell and its spread in simulation come later.
-- The plan evaluates the margins at tt only. `signoff run` measures them at tt, ss and ff and they pass there.
-- The design target of 150 e- at ss is not met at tt yet (215.2 e- with the drawn shaper and the planned reference). The 300 e- limit is met by the prediction.
+- The `vref_sh` reference's term is a hook (`plan.vref_sh_c2`). The plan fails while `[noise] vref_sh_c2` is missing, and the committed `design/plan.toml` holds none, so `make plan` needs the reference's own term wired in. The figures above use a provisional 20 e- at tt and at ss alike.
+- The design target of 150 e- at ss is missed by 78.5 e-, set by the mirror load's flicker noise. A finer load grid near 3 µm and 16 S/A would gain about 13 e- at tt by the forward evaluation.
+- The plan evaluates the margins at tt only. `signoff run` measures them at tt, ss and ff.
+- The loop model of the calibration (`loopcalc`) still lets Cgd of m7 feed back through the `pbias` diode, while `cbias` now holds the gate of m7. The plan's own model drops that term.
 - The window check uses the table's vdsat as the saturation edge, which is conservative in weak inversion.
 
 ## Shaper
@@ -112,12 +177,93 @@ The m8 diode's noise reaches `out` through ms7 with the mirror ratio of 12, but 
 ### Open points of the shaper
 
 - The discriminator's input at `out` is taken as 0.1 pF until it is built. It enters the phase margin and the amplifier's ENC term.
-- The `vref_sh` reference is not built. Its whole spread must fit 0.901 V to 1.027 V, a ratio of 1.14. The vref_sh candidates study (Studies) ran six simple vss-referred circuits over the five corners at 1.60 V, the resistor corners and the xhigh_po temperature factor applied by hand, with mismatch estimated by hand. An nfet at its zero-temperature-coefficient point with its VGS scaled by a ratio of xhigh_po resistors spans 0.910 V to 1.018 V and rejects ripple by about 40 dB, but its estimated 3σ mismatch of about 11.5 mV at the study's sizes is 2 mV more than its margin, and a VGS plus PTAT circuit spans 0.924 V to 0.999 V with about 30 dB of rejection. A window about 20 mV wider, mainly a lower bottom at ff and 100 °C, would leave room for either.
+- The `vref_sh` window of 0.901 V to 1.027 V (a ratio of 1.14) is narrow for a reference. `shaper_reference` fits it with a margin of about 4 mV at each end (section Reference of vref_sh), so a change of the shaper amplifier that narrows the window needs that reference sized again.
 - Rz sits at the shortest segment that Magic draws clean, above the candidate's Rz·gm6 at tt.
 
 ## Reference of vref_csa
 
-The plan also sizes `csa_reference`, the vss-referred source of `vref_csa`, which is drawn but not yet placed in `front`. An nfet_01v8 copy of the 2 µA `ibias` diode (W 5 µm, L 8 µm, mr1) feeds a pfet_01v8 mirror (W 5 µm, L 4 µm, mr2 and mr3), whose copy flows into one xhigh_po segment of 12.82 µm (94.3 kΩ) to vss, the level at the nominal `vref_csa` of 0.1886 V. The level reaches `vref_csa` through 35 segments of 39.04 µm (10.07 MΩ) into eight MiM squares of 28.35 µm to vss (13.0 pF), so R·C² is 1.70·10⁻¹⁵ Ω·F². The plan draws the filter's resistor long enough for R·C² to hold its least value after the length grid's rounding, and the ENC's reference term uses the drawn filter.
+The plan also sizes `csa_reference`, the vss-referred source of `vref_csa`. An nfet_01v8 copy of the 2 µA `ibias` diode (W 5 µm, L 8 µm, mr1, matched to m8) sits under a cascode mr1c of four nfet_01v8_lvt fingers (W 5 µm, L 0.5 µm) whose gate is also on `nbias`. The lvt device's lower threshold holds the drain of mr1 near 0.2 V, so mr1 no longer sees the supply and the cascode needs no bias branch and no pin. The copy feeds a pfet_01v8 mirror (W 5 µm, L 4 µm, mr2 and mr3), whose output flows into one xhigh_po segment of 13.18 µm (97.0 kΩ) to vss. Because mr1 sits at a lower drain voltage than the m8 diode, the copied current is 0.972 of the `ibias` current at tt and 1.60 V, and the plan draws the level resistor for the nominal `vref_csa` of 0.1886 V with that ratio. The level reaches `vref_csa` through 35 segments of 39.04 µm (10.07 MΩ) into eight MiM squares of 28.35 µm to vss (13.0 pF), so R·C² is 1.70·10⁻¹⁵ Ω·F². The reference draws 4 µA from `vdd`.
 
-The reference corners study (Studies) runs the schematic at 1.60 V with the kit's corner sections (nominal passives). It gives a level of 0.1866 V at tt, 0.1875 V at ss, 0.1852 V at ff, 0.1846 V at ss and -40 °C and 0.1879 V at ff and 100 °C. Before the filter the level carries -39.9 dB of a 100 kHz supply ripple at tt, -42.2 dB at ss, -37.2 dB at ff, -35.9 dB at ss and -40 °C and -42.6 dB at ff and 100 °C, and after the filter about -74 dB to -81 dB. The ripple comes through the output conductance of the nfet copy mr1, whose drain follows the supply. In two variants of the study deck, each run once at the corners and not kept, mr1 replaced by an ideal current gave -61 dB, and mr1 as two devices in series, each of two fingers (W 10 µm, L 16 µm in all), gave -40.3 dB to -47.0 dB, but its current fell about 7 % below the copy's and moved the level to about 0.175 V. The architecture asks for 40 dB before the filter, so mr1 needs a cascode, which comes with the references work.
+| Port | Direction | Description |
+|---|---|---|
+| `vref_csa` | analog out | filtered level, observation only in `front` |
+| `nbias` | analog in | gate and drain of the m8 diode of `csa_amp` |
+| `vdd`, `vss` | supply | |
 
+### Corners
+
+The reference corners study runs the schematic with nominal passives at each corner's temperature, at 1.60 V and at a second supply (decks `csa_reference_corners_tt.sp`, `_ss.sp`, `_ff.sp`, `_ss_cold.sp` and `_ff_hot.sp` under Studies). The ripple is the level's response to 1 V at 100 kHz on `vdd`, and the margins are VDS - VDSAT.
+
+| Corner | Supply (V) | Level (V) | Copy ratio | Ripple before filter (dB) | Ripple at `vref_csa` (dB) | mr1 margin (V) | mr1c margin (V) | mr3 margin (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 °C | 1.60 | 0.1886 | 0.972 | -52.3 | -90.6 | 0.060 | 0.108 | 1.22 |
+| tt 27 °C | 1.80 | 0.1889 | 0.974 | -55.1 | -93.4 | 0.063 | 0.305 | 1.42 |
+| ss 100 °C | 1.60 | 0.1886 | 0.972 | -52.5 | -90.8 | 0.044 | 0.159 | 1.19 |
+| ss 100 °C | 1.95 | 0.1892 | 0.975 | -55.3 | -93.6 | 0.049 | 0.505 | 1.54 |
+| ff -40 °C | 1.60 | 0.1881 | 0.969 | -50.7 | -89.1 | 0.076 | 0.064 | 1.25 |
+| ff -40 °C | 1.95 | 0.1886 | 0.972 | -56.2 | -94.5 | 0.082 | 0.408 | 1.60 |
+| ss -40 °C | 1.60 | 0.1870 | 0.964 | -48.6 | -87.0 | 0.060 | 0.056 | 1.25 |
+| ss -40 °C | 1.95 | 0.1876 | 0.967 | -55.4 | -93.7 | 0.066 | 0.401 | 1.60 |
+| ff 100 °C | 1.60 | 0.1897 | 0.978 | -53.8 | -92.1 | 0.061 | 0.167 | 1.20 |
+| ff 100 °C | 1.95 | 0.1902 | 0.981 | -56.3 | -94.6 | 0.066 | 0.513 | 1.55 |
+
+Before the filter the level rejects supply ripple by 48.6 dB or more, against the 40 dB that the architecture asks for. The first cut without the cascode gave 35.9 dB at ss and -40 °C. The worst case is ss at -40 °C and 1.60 V, where the mirror's gate leaves mr1c only 56 mV above its VDSAT. The remaining ripple comes mostly through the output conductance of mr3, whose drain stays at the level while its source follows `vdd`.
+
+### Spread
+
+`reference.spread` gives the reference's lowest and highest level per volt of nominal at a corner, and the plan's window check uses it. It multiplies five terms:
+
+- the resistor corner (±15 %, high at ss and ss_cold, low at ff and ff_hot),
+- the model card's temperature factor of xhigh_po from 25 °C, applied by hand because ngspice leaves it out,
+- the mirror mismatch at 3σ,
+- the copy's residual of ±1 %, which covers the copy ratio's departure from 0.972 over the corners and from 1.60 V to 1.95 V in the table above,
+- the ±5 % tolerance of the `ibias` current.
+
+The mismatch term takes the kit's Vth matching constants (3.356 mV·µm for nfet_01v8 and 5.856 mV·µm for pfet_01v8), applied to each device as the constant over the root of its area, for m8 against mr1 and mr2 against mr3. With the highest gm/ID of each pair over the corners (13.9 S/A for m8 and 10.2 S/A for mr2, from the corners study at ff and -40 °C) it is 6.5 % at 3σ. At tt the same rule gives σ = 1.85 %, and the mismatch study (`csa_reference_mismatch.sp` under Studies, 40 samples of the kit's `tt_mm` section with seeds 1000 to 1039) gives σ = 1.80 % of the copied current, between -3.7 % and +4.0 % of its mean. The hand figure is 2.5 % above the samples.
+
+At the plan's chosen point the window's top at ss and -40 °C (0.301 V) and its floor at ff and 100 °C (0.112 V) then allow a nominal from 0.180 V to 0.198 V. The nominal at the geometric middle is 0.1889 V.
+
+## Reference of vref_sh
+
+`shaper_reference` is the vss-referred source of `vref_sh`, placed in `front` as `xshref`. An nfet_01v8 copy of the 2 µA `ibias` diode (mh1, W 5 µm, L 8 µm, the geometry of m8) feeds a pfet_01v8 mirror (mh2 of two fingers and mh3 of four, W 5 µm, L 8 µm), so about 4 µA flows into the level node. There an nfet_01v8 (mh4, W 5 µm, L 8 µm) works as a VGS multiplier. Its gate sits on the tap of an xhigh_po divider from the level to vss, so the level is VGS of mh4 times (1 + Rhupper/Rhlower). The ratio of two chains of the same resistor sets the level, and the sheet value and its temperature factor enter only through the 0.1 µA that the divider takes from mh4. A MiM across Rhupper (chcomp) cancels the pole at the tap, so the loop has one pole at the level. The level reaches `vref_sh` through an xhigh_po chain into a MiM to vss. The cell draws 5.9 µA to 6.0 µA.
+
+| Port | Description |
+|---|---|
+| vref_sh | the filtered level, to the shaper's non-inverting input |
+| nbias | the gate and drain of the m8 diode of `csa_amp` (front's `ibias`) |
+| vdd, vss | supply |
+
+mh4 runs at about 0.78 µA/µm. Its zero-temperature-coefficient density at L = 8 µm lies near 1.6 µA/µm, which needs about 8 µA, so mh4 keeps some of the negative temperature coefficient of VGS. That drift sets most of the spread, from ss at -40 °C at the top to ff at 100 °C at the bottom.
+
+The plan takes the window from the shaper's amplifier and draws the divider so that the middle of the spread over the corners sits at the window's geometric middle. At each corner's temperature it takes VGS of mh4 from the tables at its current, which is the mirror's copy at 1.60 V (mh1 and mh3 at their own drain voltages) less the divider's current at the corner's resistor factor. `ibias` goes to ±5 %, and the mismatch enters at 3σ from the drawn areas and the kit's coefficients (the copy against m8 and the pfet mirror through 1/(gm/ID) of mh4, the threshold of mh4, and the ratio of the chains). The whole spread must lie 3 mV inside the window at every corner, and the plan fails naming the corner and the bound otherwise.
+
+| Part | Size |
+|---|---|
+| mh1, mh4 (nfet_01v8) | 1 × 5 µm / 8 µm each |
+| mh2, mh3 (pfet_01v8) | 2 and 4 × 5 µm / 8 µm |
+| rhupper, rhlower | 8 segments of 35.67 µm (2.10 MΩ), 26 segments of 39.25 µm (7.52 MΩ), ratio 1.2796 |
+| chcomp | 1 square of 22.21 µm (1.0 pF) |
+| rhfilter, chfilter | 96 segments of 39.59 µm (28.0 MΩ), 9 squares of 29.66 µm (16.0 pF) |
+
+The plan's levels come from `shaper_reference.plan` on `design/plan.toml` with the window 0.901 V to 1.027 V. The study's levels and ripple come from the shaper_reference corner decks (Studies) at 1.60 V with the kit's corner sections and nominal resistors.
+
+| Corner | Plan, lowest (V) | Plan, nominal (V) | Plan, highest (V) | Study (V) | Ripple before / after the filter (dB) |
+|---|---|---|---|---|---|
+| tt | 0.9503 | 0.9645 | 0.9785 | 0.9642 | -41.4 / -90.6 |
+| ss at 100 °C | 0.9491 | 0.9645 | 0.9799 | 0.9636 | -42.3 / -89.8 |
+| ff at -40 °C | 0.9538 | 0.9668 | 0.9794 | 0.9668 | -40.4 / -91.2 |
+| ss at -40 °C | 0.9967 | 1.0095 | 1.0220 | 1.0087 | -39.1 / -89.9 |
+| ff at 100 °C | 0.9054 | 0.9205 | 0.9353 | 0.9210 | -42.9 / -90.4 |
+
+- The whole spread is 0.9054 V to 1.0220 V, 4.4 mV inside the window's bottom and 5.0 mV inside its top. The plan's nominal levels and the study agree within 1 mV.
+- The plan's 3σ mismatch is 6.4 mV at tt. The mismatch deck gives σ = 1.76 mV (3σ = 5.3 mV) over 40 samples at tt.
+- At 1.80 V (1.95 V at ff) the ripple before the filter is -44.5 dB to -45.7 dB.
+- A 5 % step of the reference current settles without overshoot at every corner (the corner decks).
+
+The noise of `vref_sh` reaches `out` with the shaper's noise gain 1 + Zf/Zi, which is 1 at low frequency and peaks at 2.5 near 186 kHz. The plan integrates the level's noise and 4kT·R of the filter chain through the filter's pole and that gain from 1 Hz to 100 MHz, over the peak of 10 mV/fC. The term is 19.5 e- at tt. The noise deck (Studies), with the xhigh_po noise restored and an ideal shaper of the same Rs, Rf and time constants, gives 19.2 e-. The flicker noise of the copy mh1 and of m8, which reaches the level with the mirror's gain, sets most of it below the filter's corner of 0.36 kHz, and kT/C of the filter sets the rest. A larger filter therefore gains little: 10 MΩ into 10 pF gives 24.9 e-, and 20 MΩ into 16 pF gives 20.3 e-.
+
+### Open points of the reference of vref_sh
+
+- The cell draws 6 µA, while the bias mirrors and references have about 4 µA left of their 20 µA share. With mh4 at 2 µA the spread over the corners (about 1.15:1 with `ibias` at ±5 %) would not fit the window of 1.14:1.
+- Before the filter the ripple at ss, -40 °C and 1.60 V is -39.1 dB. It comes through the output conductance of the copy mh1, whose drain sits only about 0.3 V above vss there. After the filter it is below -89 dB at every corner.
+- The cell takes 19,285 µm² (`signoff run --only drawn`), most of it the filter's 16 pF and 96 segments.

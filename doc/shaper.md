@@ -2,7 +2,7 @@
 
 The shaper turns the CSA's rising step into a negative-going CR-RC pulse below a baseline `vref_sh`. Cd and Rs in series at the input of a two-stage Miller OTA and Rf parallel to Cd2 in its feedback give H(s) = -sCdRf / ((1 + sRsCd)(1 + sRfCd2)), with equal time constants. An ideal CR-RC peaks one time constant after the step at (Rf/Rs)/e times it; in the extracted `front` the peak comes 1.17 times Rs·Cd after the charge, so the time constants sit near 0.86 µs at the middle trim code and the pulse peaks near 1 µs. The OTA has an nfet_01v8 input pair at `vref_sh`, a pfet_01v8 mirror load, a pfet_01v8 second stage and nfet_01v8 current sources that mirror the 2 µA diode of `csa_amp` at L = 8 µm, with a MiM Miller capacitor and an xhigh_po nulling resistor. Rs and Rf are chains of one res_xhigh_po_0p35 unit segment (one segment for Rs, three for Rf), so they match and a change of the unit moves both time constants. Cd and Cd2 are each a fixed MiM part and three binary-weighted MiM segments switched by the same code `trim[2:0]`, so the code moves both time constants together and keeps the gain. The Cd segments switch on the `csa_out` side through lvt transmission gates, the Cd2 segments at the virtual ground through lvt transmission gates. While `rst` is high, an lvt transmission gate shorts the feedback and a pfet_01v8_lvt, whose n-well is on `vdd`, ties the Cd/Rs node to the virtual ground, so the shaper sits at its baseline while the CSA discharges. That pfet is the only transistor on the Cd/Rs node, because the node rises above its resting level by the whole CSA step. Four small inverters make the complements of `rst` and the trim bits. Every size comes from `make plan` (the design plan note, section Shaper).
 
-`front` joins `csa_amp`, `csa_fb` and `shaper`. The shaper's bias port takes the gate of the `ibias` diode in `csa_amp`, so the whole front end runs from the one 2 µA reference current.
+`front` joins `csa_amp`, `csa_fb`, `shaper` and the two references, `csa_reference` for `vref_csa` and `shaper_reference` for `vref_sh` (the design plan note, sections Reference of vref_csa and Reference of vref_sh). The shaper's bias port takes the gate of the `ibias` diode in `csa_amp`, so the whole front end runs from the one 2 µA reference current.
 
 ## Ports
 
@@ -13,8 +13,8 @@ The shaper turns the CSA's rising step into a negative-going CR-RC pulse below a
 | front | out | analog out | shaper output, a negative-going pulse below the baseline |
 | front | rst | digital in | reset of the CSA and the shaper, asserted high |
 | front | trim0, trim1, trim2 | digital in | peaking-time trim code `trim[2:0]`, static, trim0 the least significant bit |
-| front | vref_csa | analog in | CSA reset level, held by the benches at the plan's nominal of 0.19 V in this release |
-| front | vref_sh | analog in | shaper baseline, held by the benches at the plan's nominal of 0.962 V in this release |
+| front | vref_csa | analog out | CSA reset level from `csa_reference`, for observation only |
+| front | vref_sh | analog out | shaper baseline from `shaper_reference`, for observation only |
 | front | ibias | analog in | 2 µA reference current |
 | front | vdd, vss | supply | 1.8 V nominal and ground |
 | shaper | in | analog in | the CSA output |
