@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the CSA channel went through one design review before any design work, and a second set of cases was raised later from the plan and the specification. This table keeps each finding with its severity, the fix taken or the reason for none, and the test or run that covers it. A finding whose covering test or run is not built yet stays open in ``signoff/pending`` under ``review:``.
+The plan of the CSA channel went through one design review before any design work, and a second set of cases was raised later from the plan and the specification. This table keeps each finding with its severity, the fix taken or the reason for none, and the test or run that covers it. A finding of the first two reviews whose covering test or run is not built yet stays open in ``signoff/pending`` under ``review:``.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - An .op with the reset open leaves ``in`` held only by gmin and the off switch, so the supply bench measures a railed CSA, about 40 µA low.
      - medium
      - The supply bench uses the same bench-only DC path and prints ``csa_out``.
-     - The supply bench printing ``csa_out`` and the second-stage current at each corner comes with the supply bench. Open.
+     - ``benches/supply.sp`` closes the DC loop through the bench-only inductor and prints ``idd_ua`` with ``csa_out`` and ``csa_out_minus_in`` at tt, ss and ff and over the 40 samples. Three goals hold its ``csa_out`` within 10 mV of the pulse bench's settled post-reset level (+2.6 mV, +1.5 mV and +4.1 mV in the sign-off run on commit d410af6, where ``idd_ua`` is 243.3 µA to 253.5 µA over the samples). The second-stage current cannot be read at the top of the extracted ``front``, which has one ``vdd`` pin, so ``tests/test_supply_bench.py`` reads each branch's current on the schematic at tt (m7 at 13.5 µA) and holds ``idd_ua`` against the sum of the branch currents in ``design/sizes.json`` within 3 %, a tolerance that a missing second stage (about 5 % of the total) fails.
    * - 4
      - With a bare reset switch the CSA has 12° to 29° of phase margin while the reset is closed, and none at ss with the unnulled Cc zero.
      - high
@@ -124,7 +124,7 @@ The plan was revised to answer the second set of cases and reviewed once more ag
      - A vss-referred ``vref_csa`` of I·R in xhigh_po spreads about 1.9:1 over the resistor corner and the model card's temperature factor, which ngspice does not apply. A nominal 0.30 V is 0.41 V at slow, cold and resistors high, where the window's top is 0.24 V to 0.35 V.
      - high
      - The window check carries the whole spread of the reference, with the temperature factor applied by hand. The crossing study adds slow, cold and resistors high, and the window limits the pair's L.
-     - ``tests/test_plan.py`` drops a reference whose spread is 10 mV past the window at ss, -40 °C with resistors high, and the plan carries that spread at every corner. The crossing run comes with the reference. Open for that part.
+     - The plan's window check carries the spread of the drawn ``csa_reference`` (resistor corner, the model card's temperature factor by hand, the mismatch of the copied current and of the level resistor, the copy's residual and the tolerance of ``ibias``) at every corner and crossing. ``tests/test_reference_plan.py`` fails a level whose spread is 10 mV past the top or the floor at ss, -40 °C with resistors high and at ff, 100 °C with resistors low, and passes one just inside. The crossing run stays with the crossing runs (``crossings:*``).
    * - R3
      - The sequencer had no reset, so its power-up state was undefined, and the first idle reset can land on the reset bench's first hit.
      - medium
@@ -174,7 +174,7 @@ One more review read the work orders that follow the first cells and hunted faul
      - The references move into ``front`` while the binding rows stay on bench sources, and ``vref_sh`` has no window. An I·R ``vref_sh`` spreads from about 0.78 V to 1.48 V in silicon against a window of about 0.93 V to 1.3 V.
      - high
      - ``vref_csa`` and ``vref_sh`` are observation pins of ``front``, driven by ``csa_reference`` and ``shaper_reference`` inside it. Every bench runs on them, the loop bench with the extracted ``csa_reference`` beside ``csa_amp`` and ``csa_fb``. The plan gives ``vref_sh`` a window of its own, and ``shaper_reference`` sets its level by a VGS times a ratio of two xhigh_po resistors, so the level does not follow the sheet value.
-     - T3_COVER
+     - ``tests/test_benches.py`` fails a bench of the sign-off configuration that connects anything but the reference cell to ``vref_csa`` or ``vref_sh``, with cases in ``tests/cases/`` for a source, a resistor, a sensing source, a missing or doubled reference and a garbled line. The gain, peaking, nonlinearity and phase-margin rows are judged on the drawn references at tt, ss and ff and over the 40 samples in the sign-off run on commit d410af6, all met. ``tests/test_shaper_reference.py`` fails a ``vref_sh`` spread 10 mV past each bound of its window at ss, -40 °C with resistors high and at ff, 100 °C with resistors low. The crossing run stays with the crossing runs (``crossings:*``).
    * - T4
      - The discriminator's offset goal of 3σ below 1,500 e- used up the whole threshold, which gives false hits at about 13 kHz at idle for a sample at +2σ.
      - high
@@ -193,8 +193,8 @@ One more review read the work orders that follow the first cells and hunted faul
    * - Bias filter return
      - Returned to ``vss``, the filter capacitors on the tail and second-stage load gates hold the gate still while the source moves, and pass nearly the whole supply ripple to the pair's source.
      - medium
-     - BIASFILTER_FIX
-     - BIASFILTER_COVER
+     - ``csa_amp`` holds an RC filter of res_xhigh_po (``rbias``, 22.07 MΩ) and MiM (``cbias``, 4.0 pF) between the ``pbias`` diode and the gates of m5 and m7, with the capacitor's bottom plate on ``vdd``.
+     - ``tests/test_bias_filter.py`` runs ``csa_amp`` at tt with 1 V of ripple on ``vdd`` at 100 kHz, where the filtered gate follows the supply by 0.99, and the same cell with ``cbias`` moved to ``vss``, where it follows by 0.41 and the test must fail. The plan's ENC equation and the calibration carry the filtered mirrors (m10, m9 and m8 at 0.3 e-, 0.4 e- and 0.9 e- in ``make calibrate`` at Cdet 2 pF, about 80 e- before the filter, each agreeing with .noise) and ``rbias``'s own term (7.8 e- in the equation against 8.3 e- from .noise). The comparison of the ripple at ``vref_csa`` with a hand calculation comes with the psrr bench.
    * - Stale discharge time
      - The ``rst`` width check read a discharge time from the CI corners (about 0.9 µs), while the plan's rule needs the slow-cold crossing with Rrst scaled by hand (about 1.5 µs).
      - medium

@@ -1,6 +1,6 @@
 # CSA amplifier and feedback cell
 
-The charge-sensitive amplifier is built from two cells. `csa_amp` is a two-stage Miller OTA: a pfet_01v8 input pair at L = 0.5 µm and gm/ID = 15 S/A (83.3 µA per side), an nfet_01v8 mirror load at L = 2 µm, an nfet_01v8 common-source second stage (13.3 µA) with a pfet_01v8 current-source load, and a MiM compensation capacitor Cc of about 1.7 pF from the first-stage output to the output. A 2 µA reference current at `ibias` is mirrored five times into a pfet diode at 10 µA, which biases the tail (50 fingers against 3) and the second-stage load (4 against 3). The input pair sits in its own n-well tied to its common source, so it has no body effect, inside a closed n-tap guard ring, in one common-centroid row A B B A. `csa_fb` holds the feedback capacitor Cf (about 100 fF of cap_mim_m3_1, top plate on `in`) and the reset path across it: about 1 MΩ of res_xhigh_po in seven series segments from `in`, then an nfet_01v8 switch to `out`. The switch sits on the output side so that most of its channel charge goes to the driven output when it opens.
+The charge-sensitive amplifier is built from two cells. `csa_amp` is a two-stage Miller OTA: a pfet_01v8 input pair at L = 0.5 µm and gm/ID = 16 S/A (83.3 µA per side), an nfet_01v8 mirror load at L = 2 µm, an nfet_01v8 common-source second stage (13.3 µA) with a pfet_01v8 current-source load, and a MiM compensation capacitor Cc of about 1.7 pF from the first-stage output to the output. A 2 µA reference current at `ibias` is mirrored five times into a pfet diode at 10 µA, which biases the tail (50 fingers against 3) and the second-stage load (4 against 3) through the bias filter (`rbias` and `cbias`, the design plan note, section Bias filter). The input pair sits in its own n-well tied to its common source, so it has no body effect, inside a closed n-tap guard ring, in one common-centroid row A B B A. `csa_fb` holds the feedback capacitor Cf (about 100 fF of cap_mim_m3_1, top plate on `in`) and the reset path across it: about 1 MΩ of res_xhigh_po in seven series segments from `in`, then an nfet_01v8 switch to `out`. The switch sits on the output side so that most of its channel charge goes to the driven output when it opens.
 
 The sizes come from the design plan (see the design plan note). `make plan` writes the finger counts, lengths and Cc to `design/sizes.json`, and every transistor of `csa_amp` is drawn with the tables' 5 µm finger. The shaper and `front`, which joins the three cells, have a note of their own.
 
@@ -9,7 +9,7 @@ The sizes come from the design plan (see the design plan note). `make plan` writ
 | Cell | Port | Direction | Description |
 |---|---|---|---|
 | csa_amp | in | analog in | inverting input, the detector node |
-| csa_amp | vref_csa | analog in | non-inverting input, the reset level (0.19 V, the plan's nominal, from the bench in this release) |
+| csa_amp | vref_csa | analog in | non-inverting input, the reset level (0.189 V, the plan's nominal, from `csa_reference` in `front`) |
 | csa_amp | out | analog out | amplifier output, `csa_out` in the channel |
 | csa_amp | ibias | analog in | 2 µA reference current into the cell |
 | csa_amp | vdd, vss | supply | 1.8 V nominal and ground |
@@ -20,23 +20,31 @@ The sizes come from the design plan (see the design plan note). `make plan` writ
 
 ## Results
 
-All figures below are from `signoff run signoff/csa_channel.toml` on the extracted layouts of the planned sizes, in the CI run of 25 December 2026 on a clean clone of commit 5b7f791. The loop bench closes the DC loop through the bench-only 1 GH inductor and measures the loop gain with a Tian probe between the `csa_amp` output and `csa_fb`.
+All figures below are from `signoff run signoff/csa_channel.toml` on the extracted layouts of commit d410af6 (verdict SIGNOFF OPEN, with only the ENC row open because the noise bench is not built). The loop bench instances `csa_reference` beside `csa_amp` and `csa_fb`, closes the DC loop through the bench-only 1 GH inductor and measures the loop gain with a Tian probe between the `csa_amp` output and `csa_fb`. The supply bench (`benches/supply.sp`) measures the current from `vdd` of `front` with its references at 1.8 V.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Phase margin, reset open (deg) | 71.20 | 69.65 | 72.27 | at least 60 |
-| Phase margin, reset open, 40 mismatch samples at tt (deg) | 70.94 to 71.63 | | | at least 60 |
-| Loop crossover, reset open (MHz) | 4.40 | 3.74 | 5.29 | |
-| Phase margin, reset closed (deg) | 52.82 | 53.06 | 51.85 | goal: at least 45 |
-| `csa_out` at the operating point (V) | 0.1901 | 0.1901 | 0.1901 | |
-| Phase margin with Cc removed, 40 samples at tt (deg) | -2.78 to -1.00 | | | fault must fail 60 |
+| Phase margin, reset open (deg) | 71.05 | 69.05 | 72.16 | at least 60 |
+| Phase margin, reset open, 40 mismatch samples at tt (deg) | 70.83 to 71.33 | | | at least 60 |
+| Loop crossover, reset open (MHz) | 4.23 | 3.68 | 5.05 | |
+| Phase margin, reset closed (deg) | 52.01 | 52.19 | 50.88 | goal: at least 45 |
+| `csa_out` at the operating point, loop bench (V) | 0.1894 | 0.2173 | 0.1607 | |
+| `csa_out` at the operating point, supply bench (V) | 0.1894 | 0.2173 | 0.1607 | |
+| `csa_out` after the reset, pulse bench, less the loop bench (mV) | -2.57 | -1.54 | -4.06 | goal: within 10 mV |
+| Supply current of `front` and `ibias` at 1.8 V (µA) | 249.2 | 248.2 | 249.6 | at most 300 |
+| Supply current, 40 mismatch samples at tt (µA) | 243.3 to 253.5 | | | at most 300 |
+
+`csa_out` follows `vref_csa`, which the reference sets from the resistor corner (15 % high at ss and low at ff in signoff's corners).
 
 | Cell | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|
-| csa_amp | 8175.5 | 676.2 |
+| csa_amp | 15,857.3 | 1,163.6 |
 | csa_fb | 328.6 | 17.5 |
+| csa_reference | 11,572.8 | 714.0 |
 
-The first-cut sizes, which the plan replaced, had 81.3° to 82.6° with the reset open and 64.1° to 66.1° with it closed, and `csa_amp` took 2641.8 µm². The plan trades margin for noise: its ENC at 2 pF is 189.8 e- in `benches/enc.sp` against 348.6 e- for the first cut (see the calibration note).
+The loop bench took 0.65 s of ngspice analysis CPU a run and the supply bench 0.12 s (`make bench-times` on the same run).
+
+The first-cut sizes, which the plan replaced, had 81.3° to 82.6° with the reset open and 64.1° to 66.1° with it closed, and `csa_amp` took 2641.8 µm². The plan trades margin for noise: the ENC of the CSA at 2 pF is 164.3 e- in `benches/enc.sp` on the plan's sizes against 348.6 e- for the first cut (the calibration note, section ENC).
 
 The phase margin at tt was compared with a hand calculation from the operating point by `tests/test_loop_bench.py` on the schematic netlists: on the first-cut sizes the hand crossover was 4.803 MHz against 4.784 MHz from the bench, and the hand phase margin 82.90° against 82.80°; the test runs on every CI run. The same test shows that a factor of 2 in gm1, Cc, β or the second pole moves one of the two comparisons past its tolerance (2 % on the crossover, 5 % on 90° minus the phase margin). The probe itself is checked against ideal stand-in cells whose loop gain is known in closed form.
 
@@ -65,7 +73,7 @@ The widths come from the saved layouts of `csa_amp`, `csa_fb` and `shaper`, so t
 
 In `front`, `csa_reference` and `shaper_reference` (when the sizes hold its entries) each take one of three places: below the shaper, right of the shaper below the amplifier, or right of the amplifier. The generator takes the arrangement of least area in which every port has a clear way out, so a reference that fits no room still finds a place. The shaper and a reference right of it are placed a gap below the lowest shape of the amplifier over their own width, not below its box, so they rise into the room that the amplifier's strip leaves beside its taller bias filter chain. A reference right of the shaper leaves to the left into a corridor of its own between the shaper and the reference, and a bus directly below the shaper and the feedback cell joins that corridor to the one on the left edge. A reference below the shaper starts at the left edge of the feedback cell and joins the corridor on the left edge like the shaper. It is placed as high as its shapes keep a gap below the shaper, the bus, the corridor and the references right of the shaper, so its bands and channel run under the shaper and its squares lie below `csa_reference`. In the corridor on the left edge the tracks of `vref_csa` and `vref_sh` are the outermost, furthest from the track of `in`, and they carry the port labels of `front`.
 
-The areas below are from `make netlists layout` and `signoff run signoff/csa_channel.toml --only drawn` on the sizes in `design/sizes.json` with segments of up to 160 µm, on a copy of the working tree based on commit ebab458. DRC, LVS and extraction pass for all six cells. The figures with upright chains are from the same check on the same sizes before the chains of the references were turned.
+The Area column below is from the signoff run on commit d410af6, in which DRC, LVS and extraction pass for all six cells. The widths and heights and the areas with upright chains are from `make netlists layout` and `signoff run signoff/csa_channel.toml --only drawn` on the same sizes (segments of up to 160 µm) on a working tree based on commit ebab458, before and after the chains of the references were turned.
 
 | Cell | Area with upright chains (µm²) | Area (µm²) | Width x height (µm) |
 |---|---|---|---|

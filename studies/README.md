@@ -23,7 +23,7 @@ Short ngspice decks that answer the second review of the channel plan. Each prin
 | `vref_sh_candidates_circuit.sp` | (included) | the candidates and the analysis shared by the decks above, not run by itself |
 | `csa_reference_corners_tt.sp`, `csa_reference_corners_ss.sp`, `csa_reference_corners_ff.sp`, `csa_reference_corners_ss_cold.sp`, `csa_reference_corners_ff_hot.sp` | tt 27 °C, ss 100 °C, ff -40 °C, ss -40 °C and ff 100 °C, each at 1.60 V and at the corner's own supply (tt 1.80 V, ff 1.95 V) or 1.95 V (ss), res and cap nominal | level of `csa_reference` (the drawn vss-referred source of `vref_csa`) before and after its filter, the copied current over the `ibias` current, VDS - VDSAT of mr1, its cascode mr1c and mr3, gm/ID of m8 and mr2, and the ripple at both nodes for 1 V at 100 kHz on vdd |
 | `csa_reference_corners_circuit.sp` | (included) | `csa_reference`, its bench elements and the analysis shared by the five decks above, not run by itself |
-| `csa_reference_mismatch.sp` | tt 27 °C 1.60 V, the kit's `tt_mm` section | copied current of `csa_reference` over the `ibias` current in 40 mismatch samples (seeds 1000 to 1039): mean, relative sigma, lowest and highest |
+| `csa_reference_mismatch.sp` | tt 27 °C 1.60 V, the kit's `tt_mm` section | copied current of `csa_reference` over the `ibias` current and its level (with the level resistor's own mismatch) in 40 mismatch samples (seeds 1000 to 1039): mean, relative sigma, lowest and highest of each |
 | `shaper_reference_corners.sp`, `shaper_reference_corners_ss.sp`, `shaper_reference_corners_ff.sp`, `shaper_reference_corners_ss_cold.sp`, `shaper_reference_corners_ff_hot.sp` | tt 27 °C, ss 100 °C, ff -40 °C, ss -40 °C, ff 100 °C, each at 1.60 V and 1.80 V (1.95 V at ff), res and cap nominal | level of `shaper_reference` (the drawn source of `vref_sh`) and `vref_sh` after its filter, the current drawn, the level at the reference current's -5 % and +5 %, the ripple at 100 kHz for 1 V on vdd before and after the filter, and the level's step and overshoot for a 5 % step of the reference current (every xhigh_po body scaled by the model card's temperature factor from 25 °C) |
 | `shaper_reference_circuit.sp` | (included) | the cell, its sources and the analysis shared by the corner decks above, not run by itself |
 | `shaper_reference_mismatch.sp` | tt 27 °C, 1.60 V, the kit's `tt_mm` section, seed 20261225 | mean, sigma, 3 sigma, lowest and highest level of `shaper_reference` over 40 mismatch samples |
