@@ -1,12 +1,12 @@
 import copy
 import csv
+import io
 import json
 import math
 import os
 import re
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -439,15 +439,15 @@ def separating(results, model, degrees):
 
 # RUNS
 
-def run_vccs(root, point, vdd_v, folder):
+def run_vccs(root, point, vdd_v, folder, stop=None):
     stages = equations.Stages(**{key: point[key] for key in STAGE_KEYS + ("cin_f",)})
     deck = vccs_deck(root, stages, vdd_v, f"VCCS model of the CSA loop, point {point['name']}")
-    log = ngspice.run(deck, folder, "vccs")
+    log = ngspice.run(deck, folder, "vccs", stop=stop)
     figures = loopcalc.read_figures(log, LOOP_FIGURES)
     return stages, figures
 
 
-def run_transistor(config, root, point, sizes, tables, folder):
+def run_transistor(config, root, point, sizes, tables, folder, stop=None):
     where = f"point {point['name']}"
     varied = apply_change(sizes, point["change"], where)
     folder = Path(folder)
@@ -463,7 +463,7 @@ def run_transistor(config, root, point, sizes, tables, folder):
     vectors = op_vectors(cells)
     deck = loop_deck(config, root, cells + support, point["cdet_f"], vectors,
                      f"CSA loop for calibration, point {point['name']}")
-    log = ngspice.run(deck, folder / "loop", "loop")
+    log = ngspice.run(deck, folder / "loop", "loop", stop=stop)
     figures = loopcalc.read_figures(log, LOOP_FIGURES)
     written = folder / "loop" / OP_VALUES
     if not written.is_file():
@@ -476,7 +476,8 @@ def run_transistor(config, root, point, sizes, tables, folder):
     table_core = loopcalc.core_from_devices(devices, op["cc"]["capacitance"], op["cf"]["capacitance"])
     table_stages = stages_from_core(table_core, point["cdet_f"])
     vccs_log = ngspice.run(vccs_deck(root, stages, config["corner"]["vdd_v"],
-                                     f"VCCS model at the operating point of {point['name']}"), folder / "vccs", "vccs")
+                                     f"VCCS model at the operating point of {point['name']}"), folder / "vccs", "vccs",
+                           stop=stop)
     vccs = loopcalc.read_figures(vccs_log, LOOP_FIGURES)
     result = PointResult(
         name=point["name"], model="transistor", cdet_f=point["cdet_f"], stages=stages,
@@ -488,7 +489,7 @@ def run_transistor(config, root, point, sizes, tables, folder):
         result.enc_terms = {name: term.enc_e(config["tau_s"]) for name, term in terms.items()}
         result.enc_equation_e = equations.root_sum_square(result.enc_terms.values())
         enc_log = ngspice.run(enc_deck(config, root, cells, point["cdet_f"], f"CSA noise for calibration, point "
-                                       f"{point['name']}"), folder / "enc", "enc")
+                                       f"{point['name']}"), folder / "enc", "enc", stop=stop)
         enc = loopcalc.read_figures(enc_log, ENC_FIGURES)
         waves = ngspice.read_raw(folder / "enc" / "enc_noise.raw")
         instances = [f"{INSTANCES[cell.stem]}.{name}" for cell in cells
@@ -527,21 +528,20 @@ def calibrate(config, root, luts, work, jobs=None):
     sizes = netlist.load_sizes(root / config["sizes"])
     jobs = jobs or os.cpu_count() or 1
 
-    def one(kind, point):
+    def one(task, stop):
+        kind, point = task
         folder = work / point["name"]
         try:
             if kind == "vccs":
-                stages, figures = run_vccs(root, point, config["corner"]["vdd_v"], folder)
+                stages, figures = run_vccs(root, point, config["corner"]["vdd_v"], folder, stop)
                 return vccs_result(point, stages, figures)
-            return run_transistor(config, root, point, sizes, tables, folder)
+            return run_transistor(config, root, point, sizes, tables, folder, stop)
         except (ngspice.SimulationError, loopcalc.LoopCalcError, equations.EquationError,
                 table.TableError) as error:
             raise CalibrationError(f"point {point['name']} cannot be simulated: {error}") from error
 
     points = [("transistor", point) for point in config["transistor"]] + [("vccs", point) for point in config["vccs"]]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(one, kind, point) for kind, point in points]
-        results = [future.result() for future in futures]
+    results = ngspice.run_all(one, points, jobs)
     for result in results:
         result.misses = judge(result, config["tolerance"])
     return results
@@ -587,14 +587,26 @@ def csv_rows(results):
         yield row
 
 
-def write_csv(results, path):
-    rows = list(csv_rows(results))
+def write_atomic(path, text):
+    """Write beside path and rename, so that a stop during the write leaves no partial file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    partial = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        with partial.open("w", newline="") as handle:
+            handle.write(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def csv_text(results):
+    rows = list(csv_rows(results))
+    buffer = io.StringIO(newline="")
+    writer = csv.DictWriter(buffer, fieldnames=list(rows[0]))
+    writer.writeheader()
+    writer.writerows(rows)
+    return buffer.getvalue()
 
 
 def report(results, config, seconds):
@@ -688,10 +700,9 @@ def main(config_path, root, luts, work, report_path, csv_path, pending_path, job
     rows = pending.read_pending(pending_path)
     results = calibrate(config, root, luts, work, jobs)
     seconds = time.monotonic() - start
-    report_path = Path(report_path)
-    report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(results, config, seconds))
-    write_csv(results, csv_path)
+    report_text, table_text = report(results, config, seconds), csv_text(results)
+    write_atomic(report_path, report_text)
+    write_atomic(csv_path, table_text)
     for result in results:
         print(f"{result.name}: fu {_mhz(result.refined.fu_hz)} MHz (simulated {_mhz(result.simulated_fu_hz)}), "
               f"PM {_deg(result.refined.pm_deg)} deg (simulated {_deg(result.simulated_pm_deg)}), "

@@ -1,7 +1,41 @@
 import argparse
+import contextlib
+import signal
 import sys
 
 from . import calibration, kit, plan, layout, lut, netlist, ngspice, pending, restore, runtime, switches, table
+from .config import PlanError
+
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+SIGNAL_EXIT_BASE = 128
+
+
+class Stopped(BaseException):
+    def __init__(self, number):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+
+
+@contextlib.contextmanager
+def stopping_on_signals():
+    """SIGINT and SIGTERM raise Stopped in the main thread, whatever disposition the process inherited.
+
+    A job started in the background of a non-interactive shell inherits SIGINT ignored, and SIGTERM would end
+    the process at once and leave its ngspice runs behind. A second signal is ignored, so that the stop of the
+    first one kills every run before the command exits."""
+    fired = []
+
+    def handler(number, frame):
+        if not fired:
+            fired.append(number)
+            raise Stopped(number)
+
+    previous = {number: signal.signal(number, handler) for number in STOP_SIGNALS}
+    try:
+        yield
+    finally:
+        for number, disposition in previous.items():
+            signal.signal(number, signal.SIG_DFL if disposition is None else disposition)
 
 
 def main(argv=None):
@@ -64,6 +98,15 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
+        with stopping_on_signals():
+            return run(args)
+    except Stopped as stop:
+        print(f"bocage-gmid {args.command}: stopped by {stop}", file=sys.stderr)
+        return SIGNAL_EXIT_BASE + stop.number
+
+
+def run(args):
+    try:
         if args.command == "netlists":
             for path in netlist.render_all(args.sizes, args.templates, args.out):
                 print(f"wrote {path}")
@@ -92,7 +135,7 @@ def main(argv=None):
                                     args.jobs)
     except (kit.KitError, ngspice.SimulationError, netlist.NetlistError,
             layout.LayoutError, lut.LutError, table.TableError, pending.PendingError, calibration.CalibrationError,
-            restore.RestoreError, plan.PlanError, switches.SwitchError, runtime.RunTimeError) as error:
+            restore.RestoreError, PlanError, switches.SwitchError, runtime.RunTimeError) as error:
         print(f"bocage-gmid {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

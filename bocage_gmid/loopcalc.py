@@ -112,7 +112,7 @@ def core_from_devices(devices, cc_f, cf_f):
     get = lambda device, quantity: _get(devices, device, quantity)
     side_a, side_b = _side(devices, "m1a"), _side(devices, "m1b")
     gm1 = sum(get(m, "gm") for m in side_a)
-    gm2, gm7 = get("m6", "gm"), get("m7", "gm")
+    gm2 = get("m6", "gm")
 
     # input node, the tail following half the input
     cin = sum((get(m, "cgs") + get(m, "cgb")) / 2 + get(m, "cgd") for m in side_a)

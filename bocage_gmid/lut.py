@@ -5,7 +5,6 @@ import sys
 import threading
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,32 +27,11 @@ class LutError(Exception):
     pass
 
 
-class Stop:
+class Stop(ngspice.Stop):
     """Shared by the workers of one sweep: once set, running ngspice processes are killed and no table is written."""
 
-    def __init__(self):
-        self.event = threading.Event()
-        self.lock = threading.Lock()
-        self.processes = set()
-
-    def add(self, process):
-        with self.lock:
-            if self.event.is_set():
-                process.kill()
-            self.processes.add(process)
-
-    def discard_finished(self):
-        with self.lock:
-            self.processes = {process for process in self.processes if process.poll() is None}
-
-    def set(self):
-        with self.lock:
-            self.event.set()
-            for process in self.processes:
-                process.kill()
-
     def check(self, label):
-        if self.event.is_set():
+        if self.is_set():
             raise LutError(f"{label}: the sweep was stopped")
 
 
@@ -237,14 +215,11 @@ def run_ngspice(deck_text, folder, label, progress=None, stop=None):
             progress(f"{label}: {line.split(' ', 1)[1].strip()}")
 
     try:
-        return ngspice.run(deck_text, folder, "sweep", relay, stop.add if stop else None, TIMEOUT_S)
+        return ngspice.run(deck_text, folder, "sweep", relay, stop, TIMEOUT_S)
     except ngspice.SimulationError as error:
         if stop:
             stop.check(label)
         raise LutError(f"{label}: {error}") from error
-    finally:
-        if stop:
-            stop.discard_finished()
 
 
 def _read(path):
@@ -349,11 +324,10 @@ def sweep(config, device, corner_name, out, work, progress=None, stop=None):
     model_file = kit.model_file(config["kit"])
     folder = Path(work) / f"{device}_{corner_name}"
     label = f"{device} {corner_name}"
+    stop = stop or Stop()
     start = time.monotonic()
     run_ngspice(deck(config, device, corner, model_file), folder, label, progress, stop)
     data, noise = assemble(config, device, corner, folder)
-    if stop:
-        stop.check(label)
     meta = {
         "device": device, "model": kit.full_name(device), "corner": corner_name, "process": corner["process"],
         "temp_c": corner["temp_c"], "kit": config["kit"], "model_file": str(model_file),
@@ -362,8 +336,10 @@ def sweep(config, device, corner_name, out, work, progress=None, stop=None):
         "flicker_fit_hz": config["noise"]["flicker_fit_hz"], "created_by": CREATED_BY,
         "sweep_s": round(time.monotonic() - start, 1),
     }
-    path = table.write_table(table.table_path(out, device, corner_name), config["axes"], data, noise,
-                             config["noise_vsb_v"], meta)
+    with stop.lock:
+        stop.check(label)
+        path = table.write_table(table.table_path(out, device, corner_name), config["axes"], data, noise,
+                                 config["noise_vsb_v"], meta)
     for raw_file in folder.glob("*.raw"):
         raw_file.unlink()
     return path
@@ -385,19 +361,10 @@ def sweep_all(config, out, work, jobs=None, corners=None, devices=None, progress
             progress(line)
             sys.stdout.flush()
 
-    stop = Stop()
-
-    def one(task):
+    def one(task, stop):
         path = sweep(config, *task, out, work, report, stop)
         report(f"wrote {path}")
         return path
 
-    pool = ThreadPoolExecutor(max_workers=jobs)
-    try:
-        return list(pool.map(one, tasks))
-    except BaseException:
-        # an interrupt or a failed table stops every other run, and no table is written after it
-        stop.set()
-        raise
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+    # a signal or a failed table stops every other run, and no table is written after it
+    return ngspice.run_all(one, tasks, jobs, Stop())

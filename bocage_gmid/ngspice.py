@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from spicelib import RawRead
@@ -13,13 +14,72 @@ class SimulationError(Exception):
     pass
 
 
-def run(deck_text, folder, name="deck", on_line=None, started=None, timeout_s=TIMEOUT_S):
+class Stop:
+    """Shared by the runs of one command: once set, every running ngspice process is killed and none starts.
+
+    A writer holds the lock while it checks the stop and writes, so that set() waits for a write under way and
+    no write starts after it."""
+
+    def __init__(self):
+        self.event = threading.Event()
+        self.lock = threading.Lock()
+        self.processes = set()
+
+    def is_set(self):
+        return self.event.is_set()
+
+    def add(self, process):
+        with self.lock:
+            if self.event.is_set():
+                process.kill()
+            self.processes.add(process)
+
+    def discard(self, process):
+        with self.lock:
+            self.processes.discard(process)
+
+    def set(self):
+        with self.lock:
+            self.event.set()
+            for process in self.processes:
+                process.kill()
+
+
+def run_all(function, items, jobs, stop=None):
+    """function(item, stop) for every item on jobs threads, with the results in order.
+
+    The first exception, from any run or raised in the calling thread by a signal, sets the stop and waits for
+    every thread before it goes on, so that no ngspice process outlives it."""
+    stop = stop or Stop()
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    results = None
+    try:
+        futures = [pool.submit(function, item, stop) for item in items]
+        wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            if future.done() and future.exception():
+                raise future.exception()
+        results = [future.result() for future in futures]
+        return results
+    except BaseException:
+        stop.set()
+        raise
+    finally:
+        # A signal raises only once, so where it cuts one set() short the other one runs through.
+        if results is None:
+            stop.set()
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def run(deck_text, folder, name="deck", on_line=None, stop=None, timeout_s=TIMEOUT_S):
     """Run one batch ngspice deck in its own folder, on one thread, and return the log text.
 
-    on_line sees each line of the log as it comes, and started sees the process once it runs, so that a
-    caller can kill it."""
+    on_line sees each line of the log as it comes. A stop that is set kills the process, or keeps it from
+    starting."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice not found on PATH")
+    if stop and stop.is_set():
+        raise SimulationError(f"stopped before ngspice started in {folder}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -39,8 +99,8 @@ def run(deck_text, folder, name="deck", on_line=None, started=None, timeout_s=TI
     timer.start()
     lines = []
     try:
-        if started:
-            started(process)
+        if stop:
+            stop.add(process)
         for line in process.stdout:
             lines.append(line)
             if on_line:
@@ -51,8 +111,12 @@ def run(deck_text, folder, name="deck", on_line=None, started=None, timeout_s=TI
         if process.poll() is None:
             process.kill()
             process.wait()
+        if stop:
+            stop.discard(process)
     log = "".join(lines)
     (folder / f"{name}.out").write_text(log)
+    if stop and stop.is_set():
+        raise SimulationError(f"ngspice was stopped on {deck}")
     if expired.is_set():
         raise SimulationError(f"ngspice timed out after {timeout_s} s on {deck}")
     for line in log.splitlines():

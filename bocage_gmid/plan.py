@@ -2,18 +2,17 @@ import csv
 import json
 import math
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import equations, kit, table
+from . import equations, kit, reference, shaper, shaper_amplifier, shaper_reference, shaper_switches, table
+from .config import PlanError, read_config
+from .passives import (XHIGH_PO_W_UM, chain, mim_area_um2, mim_capacitance_f, mim_side_um, mim_squares,
+                       resistor_factor)
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
-MIM_CA_F_PER_UM2 = 2e-15
-MIM_DW_UM = 0.15              # sw_cap_mim_dw at cap nominal
-MIM_SIDE_UM = (2.0, 30.0)
 I2_BISECTIONS = 40
 I2_MIN_A = 1e-6
 PAIR_MIN_A = 10e-6            # per side, the least the second stage's search leaves the pair
@@ -23,79 +22,20 @@ GROUP_QUANTITIES = ("id_w", "gm_w", "gds_w", "cgg_w", "cgs_w", "cgd_w", "cdd_w",
 NOISE_PARTS = ("sth_w", "sfl_w", "flicker_exponent")
 SHAPER_NOISE = ("shaper_rs_ohm", "shaper_rf_ohm", "shaper_ota_c2")
 DRAWN_NOISE = ("bias_filter_ohm", "bias_filter_f")
-BIAS_FILTER_KEYS = ("resistor_min_ohm", "resistor_max_ohm", "capacitance_f", "area_max_um2", "term_max_e")
 BIAS_FILTER_STEPS = 40
 BIAS_FILTER_TERMS = ("bias_m8", "bias_m9", "bias_m10", "rbias")
 LARGEST_TERMS = 5             # the ENC terms at ss written to the sizes
 
 
-class PlanError(Exception):
-    pass
-
-
 # CONFIGURATION
-
-def _require(mapping, keys, where):
-    for key in keys:
-        if key not in mapping:
-            raise PlanError(f"{where} has no {key}")
-
 
 def load_config(path):
     path = Path(path)
-    if not path.is_file():
-        raise PlanError(f"plan input not found: {path}")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise PlanError(f"plan input {path} cannot be read: {error}") from error
-    _require(config, ("kit", "design_corner", "check_corners", "enc_corner", "vdd_v", "vdd_low_v", "temp_c", "tau_s",
-                      "finger_w_um", "budget", "loop", "knobs", "estimates", "pair", "load", "pbias", "nbias",
-                      "window", "reference", "reset", "noise", "forward", "shaper"), path)
-    _require(config["budget"], ("csa_ua", "bias_branch_ua", "reference_ua", "enc_target_ss_e"), f"{path} [budget]")
-    _require(config["loop"], ("cdet_f", "cdet_stretch_f", "cf_f", "cf_low_factor", "fu_hz", "pm_open_deg",
-                              "pm_closed_deg", "pm_margin_deg", "charge_max_c"), f"{path} [loop]")
-    _require(config["reference"], ("resistor_spread", "tc1_per_k", "tc2_per_k2", "tnom_c",
-                                   "ibias_tolerance", "resistor_corner"), f"{path} [reference]")
-    for corner in config["check_corners"]:
-        if corner not in config["reference"]["resistor_corner"]:
-            raise PlanError(f"{path}: [reference] resistor_corner has no entry for corner {corner}")
-    for key in ("design_corner", "enc_corner"):
-        if config[key] not in config["check_corners"]:
-            raise PlanError(f"{path}: {key} {config[key]} is not among the check corners")
-    start, stop, step = config["knobs"]["gm_id"]
-    if not 0 < start < stop or step <= 0:
-        raise PlanError(f"{path}: knobs.gm_id must be [start, stop, step] with 0 < start < stop")
-    for section, keys in (("load", ("l_um", "gm_id")), ("pbias", ("l_um", "gm_id"))):
-        for key in keys:
-            values = config[section][key]
-            if not isinstance(values, list) or not values or any(not isinstance(v, (int, float)) or v <= 0
-                                                                  for v in values):
-                raise PlanError(f"{path}: [{section}] {key} must be a list of positive numbers")
-    for section in ("loop", "budget", "estimates", "window", "noise"):
-        for key, value in config[section].items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise PlanError(f"{path}: [{section}] {key} = {value!r} is not a number")
-    check_bias_filter(config, path)
-    from . import reference, shaper, shaper_reference  # they import this module's helpers, so they load here
+    config = read_config(path)
     shaper.check_config(config, path)
     reference.check_config(config, path)
     shaper_reference.check_config(config, path)
     return config
-
-
-def check_bias_filter(config, path):
-    section = config.get("bias_filter")
-    if not isinstance(section, dict):
-        raise PlanError(f"{path}: no [bias_filter] section (rbias and cbias between pbias and the gates of m5 "
-                        "and m7)")
-    missing = [key for key in BIAS_FILTER_KEYS if key not in section]
-    if missing:
-        raise PlanError(f"{path}: [bias_filter] has no {', '.join(missing)}")
-    for key in BIAS_FILTER_KEYS:
-        value = section[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise PlanError(f"{path}: [bias_filter] {key} = {value!r} is not a positive number")
 
 
 def load_tables(config, luts):
@@ -287,14 +227,13 @@ def term_names(result):
 def bias_filter_parts(config, resistor_ohm):
     """cbias in MiM squares and rbias of resistor_ohm as an xhigh_po chain; a MiM above [bias_filter]
     area_max_um2 fails."""
-    from . import shaper
     section = config["bias_filter"]
-    squares = shaper.mim_squares(section["capacitance_f"])
-    count, side, _ = squares
-    if count * side ** 2 > section["area_max_um2"] * (1 + 1e-9):
-        raise PlanError(f"cbias of {section['capacitance_f'] * 1e12:.2f} pF takes {count * side ** 2:.0f} um^2 of "
+    squares = mim_squares(section["capacitance_f"])
+    area = mim_area_um2(squares)
+    if area > section["area_max_um2"] * (1 + 1e-9):
+        raise PlanError(f"cbias of {section['capacitance_f'] * 1e12:.2f} pF takes {area:.0f} um^2 of "
                         f"MiM, above [bias_filter] area_max_um2 = {section['area_max_um2']:g}")
-    return squares, shaper.chain(config, resistor_ohm)
+    return squares, chain(config, resistor_ohm)
 
 
 def bias_filter_config(config, resistor_ohm):
@@ -349,7 +288,7 @@ def passive_factors(config, corner, temp_c):
     applied by hand, and the MiM high or low with the resistors."""
     side = config["reference"]["resistor_corner"][corner]
     capacitor = {1: config["shaper"]["trim"]["cap_high_factor"], -1: config["loop"]["cf_low_factor"]}.get(side, 1.0)
-    return (1 + config["reference"]["resistor_spread"] * side) * temperature_factor(config, temp_c), capacitor
+    return resistor_factor(config, corner, temp_c), capacitor
 
 
 def corner_config(config, corner, temp_c, shaper_ota_c2):
@@ -394,16 +333,17 @@ def corner_data(config, tables, corner, widths, currents, lengths, vdd_v):
 def shaper_ota_c2(config, tables, amplifier, corner, vdd_v):
     """The shaper amplifier's ENC term (C^2) at a corner and supply, with Rs and Rf at the corner and Cd and Cd2
     at the trim that holds tau."""
-    from . import shaper
     design, drawn = amplifier["design"], amplifier["drawn"]
     temp = tables["nfet_01v8", corner].temp_c
     resistor, capacitor = passive_factors(config, corner, temp)
-    data = shaper.operating_point(config, tables, corner, design, vdd_v, amplifier["window"]["nominal_v"], noise=True)
-    model = shaper.stage(config, data, design, config["shaper"]["comparator_f"])
+    data = shaper_amplifier.operating_point(config, tables, corner, design, vdd_v, amplifier["window"]["nominal_v"],
+                                            noise=True)
+    model = shaper_amplifier.stage(config, data, design, config["shaper"]["comparator_f"])
     network = {"rs": drawn["rs_ohm"] * resistor, "rf": drawn["rf_ohm"] * resistor, "cd": drawn["cd_f"] / resistor,
                "cd2": drawn["cd2_f"] / resistor, "cvm": data["pair"]["cgg"]}
-    variance = shaper.output_noise_v2(config, data, model, network)
-    return float(shaper.ota_squared_c2(float(np.ravel(variance)[0]), drawn["cf_f"] * capacitor, drawn["ratio"]))
+    variance = shaper_amplifier.output_noise_v2(config, data, model, network)
+    return float(shaper_amplifier.ota_squared_c2(float(np.ravel(variance)[0]), drawn["cf_f"] * capacitor,
+                                                 drawn["ratio"]))
 
 
 def corner_supply_v(config, corner):
@@ -506,18 +446,6 @@ def _merge_nested(take, old, new):
 
 # CHECKS
 
-def temperature_factor(config, temp_c):
-    reference = config["reference"]
-    delta = temp_c - reference["tnom_c"]
-    return 1 + reference["tc1_per_k"] * delta + reference["tc2_per_k2"] * delta ** 2
-
-
-def reference_spread(config, corner, temp_c):
-    """Lowest and highest vref_csa at a corner, per volt of nominal."""
-    from . import reference
-    return reference.spread(config, corner, temp_c)
-
-
 def _at_density(lut, current_density, l_um, vds_v):
     return lut.vgs_for_current(current_density, np.broadcast_to(l_um, np.shape(current_density)), vds_v)
 
@@ -563,7 +491,7 @@ def reference_window(config, bounds):
     floor_corner = np.full(shape, "", dtype=object)
     reasons = np.full(shape, "", dtype=object)
     for corner, (top, floor, upper, temp) in bounds.items():
-        low_factor, high_factor = reference_spread(config, corner, temp)
+        low_factor, high_factor = reference.spread(config, corner, temp)
         allowed = np.minimum(top, upper) / high_factor
         needed = floor / low_factor
         reasons = np.where((needed > allowed) & (reasons == ""), f"window empty at {corner}", reasons)
@@ -583,7 +511,7 @@ def switch_reasons(config, tables, vref, reasons):
     reset = config["reset"]
     for corner in config["check_corners"]:
         nfet = tables["nfet_01v8", corner]
-        _, high_factor = reference_spread(config, corner, nfet.temp_c)
+        _, high_factor = reference.spread(config, corner, nfet.temp_c)
         level = np.clip(vref * high_factor, 0, nfet.axes["vsb_v"][-1])
         vgs = config["vdd_low_v"] - level
         vth = nfet.lookup("vth_v", reset["switch_l_um"], vgs, SWITCH_VDS_V, level)
@@ -638,19 +566,6 @@ def sweep_rows(config, tables):
 
 
 # SIZING
-
-def mim_side_um(capacitance_f):
-    side = math.sqrt(capacitance_f / MIM_CA_F_PER_UM2) - MIM_DW_UM
-    low, high = MIM_SIDE_UM
-    if not low <= side <= high:
-        raise PlanError(f"a square MiM of {capacitance_f * 1e15:.1f} fF needs a side of {side:.2f} um, "
-                        f"outside {low} to {high} um")
-    return round(side, 2)
-
-
-def mim_capacitance_f(side_um):
-    return MIM_CA_F_PER_UM2 * (side_um + MIM_DW_UM) ** 2
-
 
 @dataclass
 class Fingers:
@@ -768,7 +683,7 @@ def sizes_document(config, row, fingers, data, result, cc_side, i1, i2, widths, 
         "cf": {"cell": "csa_fb", "model": kit.full_name("cap_mim_m3_1"), "w_um": cf_side, "l_um": cf_side,
                "c_f": mim_capacitance_f(cf_side)},
     }
-    resistors = {"rrst": {"cell": "csa_fb", "model": kit.full_name(reset["resistor"]), "w_um": 0.35,
+    resistors = {"rrst": {"cell": "csa_fb", "model": kit.full_name(reset["resistor"]), "w_um": XHIGH_PO_W_UM,
                           "l_um": reset["segment_l_um"], "segments": reset["segments"], "r_ohm": reset["r_ohm"]}}
     (count, side, capacitance), (segments, length, ohm) = bias_filter_parts(config, filter_ohm)
     capacitors["cbias"] = {"cell": "csa_amp", "model": kit.full_name("cap_mim_m3_1"), "w_um": side, "l_um": side,
@@ -776,7 +691,7 @@ def sizes_document(config, row, fingers, data, result, cc_side, i1, i2, widths, 
     if count > 1:
         capacitors["cbias"]["instances"] = count
     resistors["rbias"] = {"cell": "csa_amp", "model": kit.full_name(config["shaper"]["resistor"]["model"]),
-                          "w_um": 0.35, "l_um": length, "segments": segments, "r_ohm": round(ohm, 1)}
+                          "w_um": XHIGH_PO_W_UM, "l_um": length, "segments": segments, "r_ohm": round(ohm, 1)}
     corner = config["enc_corner"]
     terms = {name: float(at_corner[f"enc_{name}_e"]) for name in term_names(at_corner)}
     largest = dict(sorted(terms.items(), key=lambda item: -item[1])[:LARGEST_TERMS])
@@ -1002,10 +917,9 @@ def plan_report(config, row, sizes, timings, result, at_corner, corner_temp_c):
 # MAIN
 
 def run(config_path, luts, out, sizes_path):
-    from . import reference, shaper, shaper_reference
     config = reference.noise_config(load_config(config_path))
     tables = load_tables(config, luts)
-    sweeps = shaper.load_sweeps(config, luts)
+    sweeps = shaper_switches.load_sweeps(config, luts)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -1046,7 +960,7 @@ def run(config_path, luts, out, sizes_path):
     stretch = assemble(config, settled, i1, i2, cdet_f=config["loop"]["cdet_stretch_f"], cc_f=cc)
     sizes = sizes_document(config, row, fingers, settled, result, cc_side, i1, i2, widths, currents, stretch,
                            at_corner, filter_ohm)
-    switch_plan = shaper.plan_switches(config, tables, sweeps, amplifier, row["vref_csa_v"])
+    switch_plan = shaper_switches.plan_switches(config, tables, sweeps, amplifier, row["vref_csa_v"])
     devices, capacitors, resistors, estimates = shaper.sizes_entries(config, amplifier, switch_plan)
     sizes["devices"].update(devices)
     sizes["capacitors"].update(capacitors)

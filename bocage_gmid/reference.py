@@ -1,7 +1,7 @@
 import math
 
-from . import kit, shaper
-from .plan import PlanError, temperature_factor
+from . import kit, passives
+from .config import PlanError
 
 CELL = "csa_reference"
 KEYS = ("current_ua", "nfet_model", "nfet_l_um", "pfet_model", "pfet_l_um", "cascode_model", "cascode_l_um",
@@ -9,7 +9,6 @@ KEYS = ("current_ua", "nfet_model", "nfet_l_um", "pfet_model", "pfet_l_um", "cas
         "resistor_mismatch_um")
 POSITIVE_KEYS = ("current_ua", "nfet_l_um", "pfet_l_um", "cascode_l_um", "copy_ratio", "nfet_gm_id", "pfet_gm_id",
                  "rc2_min", "level_ohm_min", "resistor_mismatch_um")
-XHIGH_PO_W_UM = 0.35
 SIGMAS = 3.0
 
 # Vth matching constants in V um, sw_mm_vth0_sky130_fd_pr__<model> of the "Matching constants" section of the
@@ -62,34 +61,32 @@ def level_mismatch(config):
     """Mismatch of the level resistor at SIGMAS, as a fraction, for the least level resistor that the plan draws
     (sizes_entries fails on a smaller one), from the kit's relative xhigh_po constant over sqrt(W L)."""
     section = config["csa_reference"]
-    length = shaper.segment_length(config, section["level_ohm_min"])
-    return SIGMAS * section["resistor_mismatch_um"] / math.sqrt(XHIGH_PO_W_UM * length)
+    length = passives.segment_length(config, section["level_ohm_min"])
+    return SIGMAS * section["resistor_mismatch_um"] / math.sqrt(passives.XHIGH_PO_W_UM * length)
 
 
 def spread(config, corner, temp_c):
     """Lowest and highest level of the drawn reference at a corner, per volt of nominal: resistor corner, the
     model card's temperature factor, the mismatch of the copied current and of the level resistor, the copy's
     residual over corners and supply, and ibias."""
-    reference, section = config["reference"], config["csa_reference"]
-    resistor = 1 + reference["resistor_spread"] * reference["resistor_corner"][corner]
-    factor = resistor * temperature_factor(config, temp_c)
+    section = config["csa_reference"]
     mismatch = math.hypot(mirror_mismatch(config), level_mismatch(config))
-    others = (section["copy_residual"], mismatch, reference["ibias_tolerance"])
-    return factor * math.prod(1 - part for part in others), factor * math.prod(1 + part for part in others)
+    return passives.level_spread(config, corner, temp_c,
+                                 (section["copy_residual"], mismatch, config["reference"]["ibias_tolerance"]))
 
 
 def filter_parts(config):
     """The filter's MiM squares and its resistor chain, drawn so that R C^2 holds its least value."""
     noise, least = config["noise"], config["csa_reference"]["rc2_min"]
-    squares = shaper.mim_squares(noise["reference_filter_f"])
+    squares = passives.mim_squares(noise["reference_filter_f"])
     capacitance = squares[2]
     wanted = max(noise["reference_filter_ohm"], least / capacitance ** 2)
-    count, length, ohm = shaper.chain(config, wanted)
+    count, length, ohm = passives.chain(config, wanted)
     grid = config["shaper"]["resistor"]["l_grid_um"]
     # the length grid may round the chain just below what R C^2 needs
     while ohm * capacitance ** 2 < least:
         length = round(length + grid, 6)
-        ohm = count * shaper.segment_ohm(config, length)
+        ohm = count * passives.segment_ohm(config, length)
     return squares, (count, length, ohm)
 
 
@@ -110,7 +107,7 @@ def sizes_entries(config, vref_csa_v):
     if not vref_csa_v > 0:
         raise PlanError(f"{CELL}: the nominal vref_csa of {vref_csa_v!r} V is not a level")
     copied = current * section["copy_ratio"]
-    level = shaper.chain(config, vref_csa_v / copied)
+    level = passives.chain(config, vref_csa_v / copied)
     if level[0] != 1 or level[2] < section["level_ohm_min"]:
         raise PlanError(f"{CELL}: the level resistor of {level[2] / 1e3:.1f} kOhm in {level[0]} segments is not the "
                         f"one segment of at least {section['level_ohm_min'] / 1e3:g} kOhm whose mismatch the spread "
@@ -124,7 +121,8 @@ def sizes_entries(config, vref_csa_v):
                "mr2": mos(section["pfet_model"], section["pfet_l_um"]),
                "mr3": mos(section["pfet_model"], section["pfet_l_um"])}
     resistor = lambda part: {"cell": CELL, "model": kit.full_name(config["shaper"]["resistor"]["model"]),
-                             "w_um": 0.35, "l_um": part[1], "segments": part[0], "r_ohm": round(part[2], 1)}
+                             "w_um": passives.XHIGH_PO_W_UM, "l_um": part[1], "segments": part[0],
+                             "r_ohm": round(part[2], 1)}
     count, side, capacitance = squares
     capacitor = {"cell": CELL, "model": kit.full_name("cap_mim_m3_1"), "w_um": side, "l_um": side,
                  "c_f": float(f"{capacitance:.5g}")}

@@ -2,15 +2,16 @@ import math
 
 import numpy as np
 
-from . import equations, kit, shaper
-from .plan import PlanError
+from . import equations, kit, passives
+from .config import PlanError
+from .shaper_amplifier import device_noise, diode_vgs
+from .shaper_network import gain_v_per_c
 
 CELL = "shaper_reference"
 NFET = "nfet_01v8"
 PFET = "pfet_01v8"
 LEVEL_PASSES = 6
 NOISE_POINTS_PER_DECADE = 40
-XHIGH_PO_W_UM = 0.35
 NUMBERS = ("copy_ua", "level_l_um", "pfet_l_um", "pfet_nf", "mirror_ratio", "level_nf", "divider_ua", "filter_ohm",
            "filter_f", "compensation_f", "margin_v", "sigma", "nfet_mismatch_v_um", "pfet_mismatch_v_um",
            "resistor_mismatch_um", "enc_max_e")
@@ -49,8 +50,8 @@ def source_at(config, nfet, pfet, level):
     finger = config["finger_w_um"]
     copy = section["copy_ua"] * 1e-6
     vdd = config["vdd_low_v"]
-    vgs8 = shaper._diode(nfet, copy / finger, config["nbias"]["l_um"])
-    vsg2 = shaper._diode(pfet, copy / (finger * section["pfet_nf"]), section["pfet_l_um"])
+    vgs8 = diode_vgs(nfet, copy / finger, config["nbias"]["l_um"])
+    vsg2 = diode_vgs(pfet, copy / (finger * section["pfet_nf"]), section["pfet_l_um"])
     copy_l = config["nbias"]["l_um"]
     copied = copy * nfet.lookup("id_w", copy_l, vgs8, vdd - vsg2) / nfet.lookup("id_w", copy_l, vgs8, vgs8)
     length = section["pfet_l_um"]
@@ -103,7 +104,7 @@ def mismatch_v(config, tables, corner, ratio, divider, level):
 
 def segments_sigma(config, part):
     count, length, _ = part
-    return config["shaper_reference"]["resistor_mismatch_um"] / math.sqrt(XHIGH_PO_W_UM * length * count)
+    return config["shaper_reference"]["resistor_mismatch_um"] / math.sqrt(passives.XHIGH_PO_W_UM * length * count)
 
 
 def spread(config, tables, ratio, divider):
@@ -114,7 +115,7 @@ def spread(config, tables, ratio, divider):
     levels = {}
     for corner in config["check_corners"]:
         nfet, pfet = tables[NFET, corner], tables[PFET, corner]
-        factor = shaper.resistor_factor(config, corner, nfet.temp_c)
+        factor = passives.resistor_factor(config, corner, nfet.temp_c)
         low, nominal, high = (float(value) for value in level_v(
             config, nfet, pfet, ratio, divider["total_ohm"], factor, np.array([1 - tolerance, 1.0, 1 + tolerance])))
         deviation = section["sigma"] * mismatch_v(config, tables, corner, ratio, divider, nominal)
@@ -146,8 +147,8 @@ def check_spread(levels, window, margin_v):
 def divider_parts(config, ratio_wanted, level):
     """Rhupper and Rhlower as chains for the divider current at the nominal level, each from the resistance table."""
     total = level / (config["shaper_reference"]["divider_ua"] * 1e-6)
-    lower = shaper.chain(config, total / ratio_wanted)
-    upper = shaper.chain(config, total - lower[2])
+    lower = passives.chain(config, total / ratio_wanted)
+    upper = passives.chain(config, total - lower[2])
     return {"rhupper": upper, "rhlower": lower, "total_ohm": upper[2] + lower[2]}
 
 
@@ -180,16 +181,16 @@ def level_noise(config, tables, ratio, divider, level):
     vgs = nfet.vgs_for_current(current / width, section["level_l_um"], level)
     gm = float(nfet.lookup("gm_w", section["level_l_um"], vgs, level)) * width
     impedance = ratio / gm
-    parts = [shaper._noise(nfet, width, current / width, section["level_l_um"], level)]
+    parts = [device_noise(nfet, width, current / width, section["level_l_um"], level)]
     source_width = finger * section["pfet_nf"] * section["mirror_ratio"]
-    parts.append(shaper._noise(pfet, source_width, source_a(config) / source_width, section["pfet_l_um"],
+    parts.append(device_noise(pfet, source_width, source_a(config) / source_width, section["pfet_l_um"],
                                config["vdd_v"] - level))
     # the copy, m8 and the diode reach the level current with the mirror's ratio
     copy = section["copy_ua"] * 1e-6
     diode_width = finger * section["pfet_nf"]
-    mirrored = [shaper._noise(nfet, finger, copy / finger, config["nbias"]["l_um"], 0.7),
-                shaper._noise(nfet, finger, copy / finger, config["nbias"]["l_um"], 0.7),
-                shaper._noise(pfet, diode_width, copy / diode_width, section["pfet_l_um"], 0.9)]
+    mirrored = [device_noise(nfet, finger, copy / finger, config["nbias"]["l_um"], 0.7),
+                device_noise(nfet, finger, copy / finger, config["nbias"]["l_um"], 0.7),
+                device_noise(pfet, diode_width, copy / diode_width, section["pfet_l_um"], 0.9)]
     for part in mirrored:
         parts.append({key: part[key] * (section["mirror_ratio"] ** 2 if key != "exponent" else 1) for key in part})
     white = sum(float(part["thermal"]) for part in parts) * impedance ** 2
@@ -200,8 +201,8 @@ def level_noise(config, tables, ratio, divider, level):
 
 def filter_parts(config):
     section = config["shaper_reference"]
-    squares = shaper.mim_squares(section["filter_f"])
-    return squares, shaper.chain(config, section["filter_ohm"])
+    squares = passives.mim_squares(section["filter_f"])
+    return squares, passives.chain(config, section["filter_ohm"])
 
 
 def enc_c2(config, parts):
@@ -230,7 +231,7 @@ def enc_c2(config, parts):
     outer = rf / (1 + s * tau)
     gain = np.abs(1 + outer / inner) ** 2
     variance = np.trapezoid(filtered * gain * frequency, np.log(frequency))
-    return float(variance / (math.e * shaper.gain_v_per_c(config)) ** 2)
+    return float(variance / (math.e * gain_v_per_c(config)) ** 2)
 
 
 def plan(config, tables, window):
@@ -275,8 +276,8 @@ def sizes_entries(config, divider, squares, chain):
                "mh4": mos(NFET, section["level_l_um"], section["level_nf"], level_ua)}
 
     def resistor(part):
-        return {"cell": CELL, "model": kit.full_name(config["shaper"]["resistor"]["model"]), "w_um": XHIGH_PO_W_UM,
-                "l_um": part[1], "segments": part[0], "r_ohm": round(part[2], 1)}
+        return {"cell": CELL, "model": kit.full_name(config["shaper"]["resistor"]["model"]),
+                "w_um": passives.XHIGH_PO_W_UM, "l_um": part[1], "segments": part[0], "r_ohm": round(part[2], 1)}
 
     def capacitor(part):
         count, side, capacitance = part
@@ -290,7 +291,7 @@ def sizes_entries(config, divider, squares, chain):
                  "rhfilter": resistor(chain)}
     capacitors = {"chfilter": capacitor(squares)}
     if section["compensation_f"] > 0:
-        capacitors["chcomp"] = capacitor(shaper.mim_squares(section["compensation_f"]))
+        capacitors["chcomp"] = capacitor(passives.mim_squares(section["compensation_f"]))
     return devices, resistors, capacitors
 
 

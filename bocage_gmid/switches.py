@@ -3,7 +3,6 @@ import os
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -233,14 +232,14 @@ def assemble(config, folder):
     return ron_w
 
 
-def sweep_corner(config, corner, model_file, work):
+def sweep_corner(config, corner, model_file, work, stop=None):
     """Run one corner and return its arrays and metadata; nothing is written here."""
     folder = Path(work) / f"switches_{corner['name']}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / RAW_NAME).unlink(missing_ok=True)
     start = time.monotonic()
     try:
-        ngspice.run(deck(config, corner), folder, "switches")
+        ngspice.run(deck(config, corner), folder, "switches", stop=stop)
     except ngspice.SimulationError as error:
         raise SwitchError(f"switch sweep at {corner['name']}: {error}") from error
     ron_w = assemble(config, folder)
@@ -260,8 +259,8 @@ def sweep_all(config, out, work, jobs=None):
     model_file = kit.model_file(config["kit"])
     corners = config["corner"]
     jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(corners)))
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda corner: sweep_corner(config, corner, model_file, work), corners))
+    results = ngspice.run_all(lambda corner, stop: sweep_corner(config, corner, model_file, work, stop), corners,
+                              jobs)
     return [write_switches(switches_path(out, meta["corner"]), config, ron_w, meta) for ron_w, meta in results]
 
 

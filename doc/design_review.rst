@@ -260,3 +260,28 @@ The architecture leaves the circuits of ``vref_csa`` and ``vref_sh`` to the desi
      - low
      - None in this release. The 40 dB rule names the source of ``vref_csa``, and after its filter ``vref_sh`` carries -74.4 dB or less.
      - The psrr bench, which prints the ripple at ``vref_csa``, ``csa_out`` and ``out``.
+
+Repairs found in the code
+-------------------------
+
+Two faults of the sizing tool itself were found by measuring it, not by a review of the plan. Both are repaired without a change of any size, netlist or layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - C1
+     - ``plan.py``, ``shaper.py``, ``reference.py`` and ``shaper_reference.py`` imported each other, and ``plan.py`` loaded two of them inside functions to dodge the circle, so no module owned the kit's passives and every new cell would join the same knot.
+     - medium
+     - The MiM and xhigh_po helpers, the model card's temperature factor and the spread of a resistor-referred level moved to ``passives.py``, and the plan's config error and common config checks to ``config.py``. Imports run one way (config, passives, the shaper's parts, the references, the shaper, the plan, the command line). ``shaper.py`` split into its amplifier model, window, trimmed network, candidate search and switch sizing.
+     - ``tests/test_imports.py`` walks every import of the package, including those inside functions, fails on any circle, and must find the circle that ``tests/faults/import_circle.patch`` (a deliberate test bug) plants in a copy of the package. It also imports each module alone in a fresh interpreter. ``make plan netlists layout`` gave a byte-identical ``design/sizes.json`` and netlists before and after the change, and ``.mag`` files that differ only in their timestamp lines.
+   * - C2
+     - The table sweep's stop relied on ``KeyboardInterrupt``. A command started from a background job of a non-interactive shell inherits SIGINT ignored and never stopped, and SIGTERM, which a batch scheduler or a CI runner sends, ended Python at once and left its ngspice runs behind.
+     - medium
+     - ``lut``, ``switches`` and ``calibrate``, the commands that start ngspice, install their own handlers for SIGINT and SIGTERM, whatever disposition they inherit. Either signal kills every ngspice run of the command, no table or result file is written after the signal, and the command exits with one line that names the signal.
+     - ``tests/test_lut_sweep.py`` stops the command-line sweep once by SIGTERM and once by SIGINT with SIGINT ignored by the parent, while a stand-in ngspice holds after its run. ``tests/test_switches.py`` and ``tests/test_calibration.py`` stop theirs by SIGTERM. Each case checks that no file was written and no process of the command is left, by a bounded number of polls.

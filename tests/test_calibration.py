@@ -1,7 +1,9 @@
 import copy
 import dataclasses
+import importlib.util
 import math
 import re
+import signal
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +14,7 @@ from bocage_gmid import calibration, equations, kit, loopcalc, ngspice, pending,
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "design" / "calibration.toml"
 LUTS = ROOT / "build" / "luts"
+CASES = ROOT / "tests" / "cases"
 
 # hand calculation: a point where C1, R1 and R2 all matter
 HAND = equations.Stages(gm1_s=1e-3, r1_ohm=1e6, c1_f=0.5e-12, gm2_s=0.5e-3, r2_ohm=10e3, c2_f=0.1e-12,
@@ -27,6 +30,16 @@ PROBE_FU_RELATIVE = 0.003
 PROBE_PM_DEG = 0.05
 DC_PATH_H = 1e9
 TOLERANCE = {"fu_relative": 0.10, "pm_deg": 5.0, "enc_relative": 0.20}
+
+
+def load_case(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+held_command = load_case("held_command")
 
 
 # HAND CALCULATION
@@ -374,6 +387,20 @@ def test_point_without_operating_point_fails(tmp_path, monkeypatch):
     with pytest.raises(calibration.CalibrationError, match="design_2p cannot be simulated: ngspice found no "
                                                            "operating point"):
         calibration.calibrate(config, ROOT, LUTS, tmp_path / "work")
+
+
+@pytest.mark.ngspice
+def test_calibration_stopped_by_sigterm_writes_no_result(tmp_path):
+    if not (LUTS / "nfet_01v8_tt.npz").is_file():
+        pytest.fail("tables missing; run `make luts`")
+    # the stand-in runs the first point's real loop run and then holds, so the signal lands inside the pool
+    reports = tmp_path / "reports"
+    run = held_command.stop_held_command(ROOT, tmp_path, [
+        "calibrate", "--config", str(CONFIG), "--luts", str(LUTS), "--work", str(tmp_path / "work"),
+        "--report", str(reports / "calibration.md"), "--csv", str(reports / "calibration.csv"), "--jobs", "1"],
+        signal.SIGTERM)
+    assert run.problems("calibrate", signal.SIGTERM) == []
+    assert not reports.exists() or not list(reports.iterdir())
 
 
 # NOISE READING

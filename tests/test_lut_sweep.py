@@ -5,12 +5,13 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bocage_gmid import kit, lut, ngspice, table
+from bocage_gmid import cli, kit, lut, ngspice, table
 from bocage_gmid.lut import LutError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,6 +22,17 @@ PROJECT = ROOT / "design" / "luts.toml"
 LUTS = ROOT / "build" / "luts"
 BOLTZMANN_J_PER_K = 1.380649e-23
 CHARGE_C = 1.602176634e-19
+HOLD_GUARD_S = 120             # a held process that nobody kills ends by itself, so that a failing case ends
+
+
+def load_case(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+held_command = load_case("held_command")
 
 
 def small_text():
@@ -226,31 +238,24 @@ def test_stopped_sweep_case_catches_a_table_written_before_the_check(tmp_path, m
     assert stopped_sweep_leaves(patched, monkeypatch, tmp_path) == ["nfet_01v8_tt.npz"]
 
 
+def test_wrapper_starts_the_command_with_sigint_ignored():
+    shown = subprocess.run([sys.executable, "-c", held_command.IGNORING_SIGINT, "-c",
+                            "import signal\nprint(signal.getsignal(signal.SIGINT) == signal.SIG_IGN)"],
+                           capture_output=True, text=True, check=True)
+    assert shown.stdout.strip() == "True"
+
+
 @pytest.mark.ngspice
-def test_interrupted_command_line_sweep_leaves_no_table(tmp_path):
-    real = shutil.which("ngspice")
-    assert real, "ngspice not found on PATH"
-    # the stand-in runs the real ngspice and then holds, so the interrupt always lands before the sweep ends
-    stand_in = tmp_path / "bin"
-    stand_in.mkdir()
-    (stand_in / "ngspice").symlink_to(CASES / "ngspice_hold.py")
-    env = dict(os.environ, PYTHONPATH=str(ROOT), PATH=f"{stand_in}{os.pathsep}{os.environ['PATH']}",
-               NGSPICE_REAL=real)
+@pytest.mark.parametrize("number, ignore_sigint", [(signal.SIGTERM, False), (signal.SIGINT, True)],
+                         ids=["sigterm", "sigint_ignored_by_parent"])
+def test_interrupted_command_line_sweep_leaves_no_table(tmp_path, number, ignore_sigint):
+    # the stand-in runs the real ngspice and then holds, so the signal always lands before the sweep ends
     out = tmp_path / "out"
-    process = subprocess.Popen([sys.executable, "-m", "bocage_gmid", "lut", "--config", str(SMALL), "--out", str(out),
-                                "--work", str(tmp_path / "work"), "--jobs", "1", "--corner", "tt",
-                                "--device", "nfet_01v8"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True, env=env, cwd=ROOT)
-    lines = []
-    for line in process.stdout:
-        lines.append(line)
-        if "held after the last length" in line:
-            process.send_signal(signal.SIGINT)
-            break
-    rest, _ = process.communicate()
-    log = "".join(lines) + rest
-    assert "nfet_01v8 tt: held after the last length" in log, log[-2000:]
-    assert process.returncode != 0 and "KeyboardInterrupt" in log, log[-2000:]
+    run = held_command.stop_held_command(ROOT, tmp_path, [
+        "lut", "--config", str(SMALL), "--out", str(out), "--work", str(tmp_path / "work"), "--jobs", "1",
+        "--corner", "tt", "--device", "nfet_01v8"], number, ignore_sigint)
+    assert run.problems("lut", number) == []
+    assert "nfet_01v8 tt: held after the last length" in run.log, run.log[-2000:]
     assert not out.exists() or not list(out.iterdir())
 
 
@@ -275,6 +280,78 @@ def test_stop_kills_a_process_that_starts_after_it():
     process = holding_process()
     stop.add(process)
     assert process.wait() == -signal.SIGKILL
+
+
+def test_stopped_run_starts_no_ngspice(tmp_path):
+    stop = ngspice.Stop()
+    stop.set()
+    with pytest.raises(ngspice.SimulationError, match="stopped before ngspice started"):
+        ngspice.run("never run\n.end\n", tmp_path / "run", stop=stop)
+    assert not (tmp_path / "run").exists()
+
+
+class Signalled(Exception):
+    pass
+
+
+def holding_run(processes, started=None):
+    def hold(item, stop):
+        process = subprocess.Popen([sys.executable, "-c", f"import time\ntime.sleep({HOLD_GUARD_S})"])
+        processes.append(process)
+        stop.add(process)
+        if started:
+            started()
+        process.wait()
+        stop.discard(process)
+        return item
+    return hold
+
+
+def test_failed_run_stops_a_run_ahead_of_it():
+    processes = []
+    held = threading.Event()
+    hold = holding_run(processes, held.set)
+
+    def one(item, stop):
+        if item == "fail":
+            assert held.wait(60), "the holding run never started"
+            raise ngspice.SimulationError("failed run")
+        return hold(item, stop)
+
+    with pytest.raises(ngspice.SimulationError, match="failed run"):
+        ngspice.run_all(one, ["hold", "fail"], jobs=2)
+    assert [process.returncode for process in processes] == [-signal.SIGKILL]
+
+
+def test_signal_in_the_calling_thread_stops_every_run():
+    processes = []
+
+    def raise_signalled(number, frame):
+        raise Signalled
+
+    previous = signal.signal(signal.SIGUSR1, raise_signalled)
+    try:
+        with pytest.raises(Signalled):
+            ngspice.run_all(holding_run(processes, lambda: os.kill(os.getpid(), signal.SIGUSR1)), ["hold"], jobs=1)
+    finally:
+        signal.signal(signal.SIGUSR1, previous)
+    # run_all returns only once the holding run's thread has seen its process end
+    assert [process.returncode for process in processes] == [-signal.SIGKILL]
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT], ids=["sigterm", "sigint"])
+def test_either_signal_stops_a_command_that_inherited_sigint_ignored(number):
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        with cli.stopping_on_signals():
+            with pytest.raises(cli.Stopped) as stopped:
+                os.kill(os.getpid(), number)
+            # a second signal is ignored while the first one's stop runs
+            os.kill(os.getpid(), number)
+        assert signal.getsignal(signal.SIGINT) == signal.SIG_IGN
+    finally:
+        signal.signal(signal.SIGINT, previous)
+    assert stopped.value.number == number and str(stopped.value) == number.name
 
 
 def test_interrupted_write_leaves_no_table(tmp_path, monkeypatch):

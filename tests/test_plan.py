@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bocage_gmid import calibration, equations, kit, plan, table
+from bocage_gmid import calibration, equations, kit, passives, plan, reference, table
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "design" / "plan.toml"
@@ -91,7 +91,7 @@ def window_case(config, top=0.40, floor=0.10, upper=0.90, corner="tt", temp=27.0
 
 
 def spread(config, corner, temp):
-    return plan.reference_spread(config, corner, temp)
+    return reference.spread(config, corner, temp)
 
 
 @pytest.mark.parametrize("bound", ["top", "floor", "upper"])
@@ -118,8 +118,8 @@ def test_reference_spread_past_the_window_at_slow_cold_resistors_high(config):
 
 
 def test_temperature_factor_of_the_card(config):
-    assert plan.temperature_factor(config, -40.0) == pytest.approx(1.17, abs=0.01)
-    assert plan.temperature_factor(config, 100.0) == pytest.approx(0.83, abs=0.01)
+    assert passives.temperature_factor(config, -40.0) == pytest.approx(1.17, abs=0.01)
+    assert passives.temperature_factor(config, 100.0) == pytest.approx(0.83, abs=0.01)
 
 
 def test_switch_passes_hot_and_fails_cold(config, tables):
@@ -128,7 +128,7 @@ def test_switch_passes_hot_and_fails_cold(config, tables):
     overdrive = {}
     for corner in ("ss", "ss_cold"):
         nfet = tables["nfet_01v8", corner]
-        _, high = plan.reference_spread(config, corner, nfet.temp_c)
+        _, high = reference.spread(config, corner, nfet.temp_c)
         level = 0.2 * high
         vgs = config["vdd_low_v"] - level
         overdrive[corner] = vgs - float(nfet.lookup("vth_v", config["reset"]["switch_l_um"], vgs, plan.SWITCH_VDS_V,
@@ -346,10 +346,10 @@ def test_missing_vref_sh_term_fails(config):
 
 def test_passives_at_ss_and_ff(config):
     resistor, capacitor = plan.passive_factors(config, "ss", 100.0)
-    assert resistor == pytest.approx(1.15 * plan.temperature_factor(config, 100.0))
+    assert resistor == pytest.approx(1.15 * passives.temperature_factor(config, 100.0))
     assert capacitor == config["shaper"]["trim"]["cap_high_factor"]
     resistor, capacitor = plan.passive_factors(config, "ff", -40.0)
-    assert resistor == pytest.approx(0.85 * plan.temperature_factor(config, -40.0))
+    assert resistor == pytest.approx(0.85 * passives.temperature_factor(config, -40.0))
     assert capacitor == config["loop"]["cf_low_factor"]
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bocage_gmid import plan, reference, shaper
+from bocage_gmid import passives, plan, reference
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "design" / "plan.toml"
@@ -61,8 +61,8 @@ def test_garbled_current_fails(tmp_path, value):
 def test_filter_holds_the_least_r_c2(config):
     (count, side, capacitance), (segments, length, ohm) = reference.filter_parts(config)
     assert ohm * capacitance ** 2 >= config["csa_reference"]["rc2_min"]
-    assert ohm == pytest.approx(segments * shaper.segment_ohm(config, length))
-    assert capacitance == pytest.approx(count * plan.mim_capacitance_f(side))
+    assert ohm == pytest.approx(segments * passives.segment_ohm(config, length))
+    assert capacitance == pytest.approx(count * passives.mim_capacitance_f(side))
 
 
 @pytest.mark.parametrize("factor", [1.0005, 1.002])
@@ -128,7 +128,7 @@ def test_mismatch_against_hand_figure(config):
 
 def test_level_mismatch_against_hand_figure(config):
     # 3 sigma of one 0.35 um segment of 80 kOhm, about 10.9 um at 7374 ohm/um less its heads
-    length = shaper.segment_length(config, 80e3)
+    length = passives.segment_length(config, 80e3)
     assert 10.5 < length < 11.3
     assert reference.level_mismatch(config) == pytest.approx(3 * 4.64e-2 / (0.35 * length) ** 0.5, rel=1e-6)
 
@@ -142,16 +142,15 @@ def test_level_resistor_under_its_least_fails(config):
 
 @pytest.mark.parametrize("corner", list(TEMP_C))
 def test_plan_spread_is_the_drawn_reference(config, corner):
-    low, high = plan.reference_spread(config, corner, TEMP_C[corner])
-    assert (low, high) == reference.spread(config, corner, TEMP_C[corner])
+    low, high = reference.spread(config, corner, TEMP_C[corner])
     factor = ((1 + config["reference"]["resistor_spread"] * config["reference"]["resistor_corner"][corner])
-              * plan.temperature_factor(config, TEMP_C[corner]))
+              * passives.temperature_factor(config, TEMP_C[corner]))
     assert low < factor < high
 
 
 def test_spread_is_widest_slow_cold_and_lowest_fast_hot(config):
-    highs = {corner: plan.reference_spread(config, corner, temp)[1] for corner, temp in TEMP_C.items()}
-    lows = {corner: plan.reference_spread(config, corner, temp)[0] for corner, temp in TEMP_C.items()}
+    highs = {corner: reference.spread(config, corner, temp)[1] for corner, temp in TEMP_C.items()}
+    lows = {corner: reference.spread(config, corner, temp)[0] for corner, temp in TEMP_C.items()}
     assert max(highs, key=highs.get) == "ss_cold"
     assert min(lows, key=lows.get) == "ff_hot"
 
@@ -167,7 +166,7 @@ def window(config, corner, top, floor):
 
 @pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
 def test_high_end_over_the_top_fails_naming_the_corner(config, corner):
-    low, high = plan.reference_spread(config, corner, TEMP_C[corner])
+    low, high = reference.spread(config, corner, TEMP_C[corner])
     # the least nominal that clears the floor reaches this high end
     high_end = FLOOR_V[corner] / low * high
     _, reason = window(config, corner, high_end - 0.010, FLOOR_V[corner])
@@ -176,7 +175,7 @@ def test_high_end_over_the_top_fails_naming_the_corner(config, corner):
 
 @pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
 def test_low_end_under_the_floor_fails_naming_the_corner(config, corner):
-    low, high = plan.reference_spread(config, corner, TEMP_C[corner])
+    low, high = reference.spread(config, corner, TEMP_C[corner])
     # the greatest nominal under the top reaches down to this low end
     low_end = TOP_V[corner] / high * low
     _, reason = window(config, corner, TOP_V[corner], low_end + 0.010)
@@ -185,7 +184,7 @@ def test_low_end_under_the_floor_fails_naming_the_corner(config, corner):
 
 @pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
 def test_spread_just_inside_passes(config, corner):
-    low, high = plan.reference_spread(config, corner, TEMP_C[corner])
+    low, high = reference.spread(config, corner, TEMP_C[corner])
     top = FLOOR_V[corner] / low * high + 0.010
     vref, reason = window(config, corner, top, FLOOR_V[corner])
     assert reason == ""

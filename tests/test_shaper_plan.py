@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bocage_gmid import netlist, plan, shaper
+from bocage_gmid import (netlist, passives, plan, shaper_amplifier, shaper_network, shaper_search, shaper_switches,
+                         shaper_window)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "design" / "plan.toml"
@@ -31,7 +32,7 @@ def tables(config):
 
 @pytest.fixture(scope="module")
 def sweeps(config):
-    return shaper.load_sweeps(config, LUTS)
+    return shaper_switches.load_sweeps(config, LUTS)
 
 
 @pytest.fixture(scope="module")
@@ -43,37 +44,37 @@ def sizes():
 def design(sizes):
     devices, capacitors, resistors = sizes["devices"], sizes["capacitors"], sizes["resistors"]
     value = lambda number: np.array(float(number))
-    return shaper.Design(value(devices["ms1a"]["l_um"]), value(devices["ms1a"]["nf"]), value(devices["ms3a"]["l_um"]),
-                         value(devices["ms3a"]["nf"]), value(devices["ms6"]["nf"]), value(devices["ms5"]["nf"]),
-                         value(devices["ms7"]["nf"]), value(capacitors["ccs"]["c_f"]),
-                         value(resistors["rz"]["r_ohm"]))
+    return shaper_amplifier.Design(value(devices["ms1a"]["l_um"]), value(devices["ms1a"]["nf"]),
+                                   value(devices["ms3a"]["l_um"]), value(devices["ms3a"]["nf"]),
+                                   value(devices["ms6"]["nf"]), value(devices["ms5"]["nf"]), value(devices["ms7"]["nf"]),
+                                   value(capacitors["ccs"]["c_f"]), value(resistors["rz"]["r_ohm"]))
 
 
 @pytest.fixture(scope="module")
 def windows(config, tables, design):
-    return [shaper.corner_window(config, tables, corner, design) for corner in config["check_corners"]]
+    return [shaper_window.corner_window(config, tables, corner, design) for corner in config["check_corners"]]
 
 
 # VREF_SH WINDOW
 
 @pytest.mark.parametrize("bound", ["low", "high"])
 def test_level_10_mv_past_each_bound_fails_at_the_corner_that_sets_it(config, tables, design, windows, bound):
-    window = shaper.combine(windows)
+    window = shaper_window.combine(windows)
     corner = window[f"{bound}_corner"]
     edge = window[f"{bound}_v"]
     outward = -STEP_V if bound == "low" else STEP_V
-    causes = shaper.level_causes(config, tables, corner, design, np.array([edge + outward, edge - outward]))
+    causes = shaper_window.level_causes(config, tables, corner, design, np.array([edge + outward, edge - outward]))
     assert causes[0] == window[f"{bound}_cause"]
     assert causes[1] == ""
-    reason = shaper.level_reasons(windows, edge + outward)
+    reason = shaper_window.level_reasons(windows, edge + outward)
     assert f"at {corner} " in reason
-    assert shaper.level_reasons(windows, edge - outward) == ""
+    assert shaper_window.level_reasons(windows, edge - outward) == ""
 
 
 def test_nominal_vref_sh_lies_inside_every_window(windows, sizes):
     nominal = sizes["estimates"]["vref_sh_v"]
-    assert shaper.level_reasons(windows, nominal) == ""
-    window = shaper.combine(windows)
+    assert shaper_window.level_reasons(windows, nominal) == ""
+    window = shaper_window.combine(windows)
     assert window["low_v"] < nominal < window["high_v"]
     assert nominal == pytest.approx(window["nominal_v"])
 
@@ -82,26 +83,26 @@ def test_nominal_vref_sh_lies_inside_every_window(windows, sizes):
 def test_level_reason_names_the_corner_missed_by_the_most_in_both_orders(order):
     windows = [synthetic("ss", 0.88, 1.10), synthetic("ff_hot", 0.90, 1.05)]
     windows = [windows[index] for index in order]
-    assert shaper.level_reasons(windows, 0.87).startswith("vref_sh 0.870 V below the bottom 0.900 V at ff_hot")
-    assert shaper.level_reasons(windows, 1.12).startswith("vref_sh 1.120 V above the top 1.050 V at ff_hot")
-    assert shaper.level_reasons(windows, 1.07) == ("vref_sh 1.070 V above the top 1.050 V at ff_hot "
-                                                   "(top of ff_hot)")
+    assert shaper_window.level_reasons(windows, 0.87).startswith("vref_sh 0.870 V below the bottom 0.900 V at ff_hot")
+    assert shaper_window.level_reasons(windows, 1.12).startswith("vref_sh 1.120 V above the top 1.050 V at ff_hot")
+    assert shaper_window.level_reasons(windows, 1.07) == ("vref_sh 1.070 V above the top 1.050 V at ff_hot "
+                                                          "(top of ff_hot)")
 
 
 def synthetic(corner, low, high):
-    return shaper.Window(corner, low, high, f"bottom of {corner}", f"top of {corner}")
+    return shaper_window.Window(corner, low, high, f"bottom of {corner}", f"top of {corner}")
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_combined_window_takes_the_binding_corner_in_both_orders(order):
     windows = [synthetic("ss_cold", 0.90, 1.00), synthetic("ff_hot", 0.85, 1.05)]
     windows = [windows[index] for index in order]
-    window = shaper.combine(windows)
+    window = shaper_window.combine(windows)
     assert (window["low_corner"], window["low_v"]) == ("ss_cold", 0.90)
     assert (window["high_corner"], window["high_v"]) == ("ss_cold", 1.00)
     windows = [synthetic("ss_cold", 0.80, 1.00), synthetic("ff_hot", 0.85, 1.05)]
     windows = [windows[index] for index in order]
-    window = shaper.combine(windows)
+    window = shaper_window.combine(windows)
     assert (window["low_corner"], window["high_corner"]) == ("ff_hot", "ss_cold")
 
 
@@ -110,14 +111,14 @@ def test_empty_combined_window_fails_naming_both_corners(order):
     windows = [synthetic("ss_cold", 0.80, 0.95), synthetic("ff_hot", 0.96, 1.10)]
     windows = [windows[index] for index in order]
     with pytest.raises(plan.PlanError, match="bottom 0.960 V at ff_hot .* top 0.950 V at ss_cold"):
-        shaper.combine(windows)
+        shaper_window.combine(windows)
 
 
 def test_window_empty_at_a_corner_fails_naming_it(config, tables, design):
     varied = copy.deepcopy(config)
     varied["shaper"]["gain_top_mv_fc"] = 40.0          # a 2 V pulse fits nowhere
     with pytest.raises(plan.PlanError, match="vref_sh window empty at ss_cold"):
-        shaper.corner_window(varied, tables, "ss_cold", design)
+        shaper_window.corner_window(varied, tables, "ss_cold", design)
 
 
 # SWITCH RULE
@@ -127,25 +128,25 @@ def switch_plan(config, tables, sweeps, sizes):
     estimates = sizes["estimates"]
     window = {"low_v": estimates["vref_sh_low_v"], "high_v": estimates["vref_sh_high_v"]}
     temps = {corner: tables["nfet_01v8", corner].temp_c for corner in config["check_corners"]}
-    ranges = shaper.switch_ranges(config, temps, window, estimates["vref_csa_v"])
-    return ranges, shaper.size_switches(config, sweeps, ranges)
+    ranges = shaper_switches.switch_ranges(config, temps, window, estimates["vref_csa_v"])
+    return ranges, shaper_switches.size_switches(config, sweeps, ranges)
 
 
 def scaled(sized, factor):
     return {kind: (width * factor, length) for kind, (width, length) in sized.items()}
 
 
-@pytest.mark.parametrize("name", [entry[0] for entry in shaper.SWITCHES])
+@pytest.mark.parametrize("name", [entry[0] for entry in shaper_switches.SWITCHES])
 @pytest.mark.parametrize("past", [1.001, 0.999])
 def test_switch_just_past_its_limit_fails_naming_the_corner(config, sweeps, switch_plan, name, past):
     ranges, sized = switch_plan
-    limit_key = next(entry[3] for entry in shaper.SWITCHES if entry[0] == name)
+    limit_key = next(entry[3] for entry in shaper_switches.SWITCHES if entry[0] == name)
     limit = config["shaper"]["switch"][limit_key]
-    table = shaper.switch_table(config, sweeps, sized, ranges)
+    table = shaper_switches.switch_table(config, sweeps, sized, ranges)
     worst_ohm, worst_corner = max((ohm, corner) for corner, (ohm, _) in table[name].items())
     # a transmission gate or a lone pfet scaled in width scales its on-resistance by the inverse
     varied = dict(sized, **{name: scaled(sized[name], worst_ohm / (limit * past))})
-    reasons = shaper.switch_reasons(config, shaper.switch_table(config, sweeps, varied, ranges))
+    reasons = shaper_switches.switch_reasons(config, shaper_switches.switch_table(config, sweeps, varied, ranges))
     if past > 1:
         assert len(reasons) == 1
         assert reasons[0].startswith(f"{name} switch")
@@ -160,9 +161,9 @@ def test_switch_reasons_list_the_worse_corner_first_in_both_orders(config, order
     rows = [("ss", (limit * 1.1, 0.95)), ("ss_cold", (limit * 1.3, 0.90))]
     rows = [rows[index] for index in order]
     rule = config["shaper"]["switch"]
-    table = {name: {"tt": (rule[limit_key] / 2, 0.9)} for name, _, _, limit_key in shaper.SWITCHES}
+    table = {name: {"tt": (rule[limit_key] / 2, 0.9)} for name, _, _, limit_key in shaper_switches.SWITCHES}
     table["Cd2 segment"] = dict(rows)
-    reasons = shaper.switch_reasons(config, table)
+    reasons = shaper_switches.switch_reasons(config, table)
     assert len(reasons) == 1
     assert re.search(r"at ss_cold \(39\.00 kOhm at 0\.900 V\), ss \(33\.00 kOhm", reasons[0])
 
@@ -173,14 +174,14 @@ def test_switch_width_follows_the_worst_corner_in_both_orders(config, sweeps, sw
     varied = copy.deepcopy(config)
     if reverse:
         varied["check_corners"] = list(reversed(varied["check_corners"]))
-    assert shaper.size_switches(varied, sweeps, ranges) == sized
+    assert shaper_switches.size_switches(varied, sweeps, ranges) == sized
 
 
 def test_sized_switches_meet_their_limits_with_the_design_factor(config, sweeps, switch_plan):
     ranges, sized = switch_plan
-    table = shaper.switch_table(config, sweeps, sized, ranges)
+    table = shaper_switches.switch_table(config, sweeps, sized, ranges)
     rule = config["shaper"]["switch"]
-    for name, _, _, limit_key in shaper.SWITCHES:
+    for name, _, _, limit_key in shaper_switches.SWITCHES:
         assert max(ohm for ohm, _ in table[name].values()) <= rule[limit_key] * rule["design_factor"]
 
 
@@ -191,7 +192,7 @@ def test_missing_lvt_sweep_fails_naming_the_corner(config, tmp_path):
         if path.name != "switches_ss_cold.npz":
             (tmp_path / path.name).symlink_to(path)
     with pytest.raises(plan.PlanError, match="no switch sweep for corner ss_cold"):
-        shaper.load_sweeps(config, tmp_path)
+        shaper_switches.load_sweeps(config, tmp_path)
 
 
 def test_damaged_lvt_sweep_fails_naming_the_corner(config, tmp_path):
@@ -200,7 +201,7 @@ def test_damaged_lvt_sweep_fails_naming_the_corner(config, tmp_path):
     (tmp_path / "switches_ff.npz").unlink()
     (tmp_path / "switches_ff.npz").write_bytes(b"not an archive")
     with pytest.raises(plan.PlanError, match="switch sweep .* of corner ff is not a readable NumPy archive"):
-        shaper.load_sweeps(config, tmp_path)
+        shaper_switches.load_sweeps(config, tmp_path)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -249,12 +250,12 @@ def test_rs_and_rf_give_the_gain_from_one_unit(config, sizes):
 
 @pytest.mark.parametrize("ratio, expected", [(2.71746, (7, 19)), (3.0, (1, 3)), (2.5, (2, 5))])
 def test_fewest_segments_for_a_ratio(config, ratio, expected):
-    assert shaper.segment_counts(config, ratio) == expected
+    assert shaper_network.segment_counts(config, ratio) == expected
 
 
 def test_segment_length_outside_the_table_fails(config):
     with pytest.raises(plan.PlanError, match="outside the resistance table"):
-        shaper.segment_length(config, 1e3)
+        passives.segment_length(config, 1e3)
 
 
 def test_trim_moves_both_time_constants_together(config, sizes):
@@ -275,11 +276,11 @@ def test_trim_moves_both_time_constants_together(config, sizes):
 
 
 def test_large_capacitor_splits_into_equal_squares():
-    count, side, total = shaper.mim_squares(4e-12)
-    assert count == 3 and plan.MIM_SIDE_UM[0] <= side <= plan.MIM_SIDE_UM[1]
+    count, side, total = passives.mim_squares(4e-12)
+    assert count == 3 and passives.MIM_SIDE_UM[0] <= side <= passives.MIM_SIDE_UM[1]
     assert total == pytest.approx(4e-12, rel=0.005)
     with pytest.raises(plan.PlanError, match="outside 2.0 to 30.0 um"):
-        shaper.mim_squares(5e-15)
+        passives.mim_squares(5e-15)
 
 
 # CHOICE
@@ -292,28 +293,28 @@ def figures(enc, met=(True, True), low=(0.9, 0.9), high=(1.05, 1.05)):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_least_enc_candidate_first_in_both_orders(config, order):
     enc = np.array([80.0, 75.0])[list(order)]
-    ranked = shaper.candidate_order(config, figures(enc))
+    ranked = shaper_search.candidate_order(config, figures(enc))
     assert enc[ranked[0]] == 75.0
 
 
 def test_candidate_failing_the_loop_or_the_window_is_not_ranked(config):
     least = config["shaper"]["window_min_v"]
-    assert shaper.candidate_order(config, figures([70.0, 80.0], met=(False, True))) == [1]
-    assert shaper.candidate_order(config, figures([70.0, 80.0], low=(1.01, 0.9))) == [1]
+    assert shaper_search.candidate_order(config, figures([70.0, 80.0], met=(False, True))) == [1]
+    assert shaper_search.candidate_order(config, figures([70.0, 80.0], low=(1.01, 0.9))) == [1]
     narrow = figures([70.0, 80.0], low=(0.9, 0.9), high=(0.9 + least - 0.001, 0.9 + least + 0.001))
-    assert shaper.candidate_order(config, narrow) == [1]
+    assert shaper_search.candidate_order(config, narrow) == [1]
     with pytest.raises(plan.PlanError, match="no shaper amplifier"):
-        shaper.candidate_order(config, figures([70.0, 80.0], met=(False, False)))
+        shaper_search.candidate_order(config, figures([70.0, 80.0], met=(False, False)))
 
 
 # LOOP LIMITS
 
 @pytest.fixture(scope="module")
 def evaluated(config, tables, design, sizes):
-    drawn = shaper.passives(config, sizes["capacitors"]["cf"]["c_f"])
-    column = shaper.Design(**{key: np.atleast_1d(value) for key, value in vars(design).items()})
-    points, nominal = shaper.corner_points(config, tables, column, sizes["estimates"]["vref_sh_v"])
-    return column, drawn, points, nominal, shaper.evaluate(config, tables, column, drawn, points, nominal)
+    drawn = shaper_network.passives(config, sizes["capacitors"]["cf"]["c_f"])
+    column = shaper_amplifier.Design(**{key: np.atleast_1d(value) for key, value in vars(design).items()})
+    points, nominal = shaper_search.corner_points(config, tables, column, sizes["estimates"]["vref_sh_v"])
+    return column, drawn, points, nominal, shaper_search.evaluate(config, tables, column, drawn, points, nominal)
 
 
 @pytest.mark.parametrize("key, figure", [("pm_min_deg", "pm_deg"), ("bandwidth_min_hz", "fu_hz"),
@@ -324,9 +325,9 @@ def test_loop_limit_just_past_the_least_figure(config, tables, evaluated, key, f
     varied = copy.deepcopy(config)
     least = float(result[figure][0])
     if key == "slew_factor":
-        least /= math.e * shaper.swing_v(config) / config["tau_s"]
+        least /= math.e * shaper_window.swing_v(config) / config["tau_s"]
     varied["shaper"][key] = least * past
-    met = bool(shaper.evaluate(varied, tables, column, drawn, points, nominal)["met"][0])
+    met = bool(shaper_search.evaluate(varied, tables, column, drawn, points, nominal)["met"][0])
     assert met is (past < 1)
 
 
@@ -342,8 +343,8 @@ def test_committed_figures_repeat_at_the_nominal(evaluated, sizes):
 def test_least_loop_figures_over_the_corners_in_both_orders(config, tables, evaluated, reverse):
     column, drawn, points, nominal, result = evaluated
     order = list(reversed(config["check_corners"])) if reverse else config["check_corners"]
-    reordered = shaper.evaluate(config, tables, column, drawn, {corner: points[corner] for corner in order},
-                                nominal)
+    reordered = shaper_search.evaluate(config, tables, column, drawn, {corner: points[corner] for corner in order},
+                                       nominal)
     for key, index in (("fu_hz", 0), ("pm_deg", 1)):
         least = min(float(values[index][0]) for values in result["per_corner"].values())
         assert float(reordered[key][0]) == least == float(result[key][0])
@@ -385,7 +386,7 @@ def test_sizes_hold_every_shaper_device_of_the_template(sizes):
         for name in names:
             assert sizes[kind][name]["cell"] == "shaper", name
     for name in capacitors:
-        assert plan.MIM_SIDE_UM[0] <= sizes["capacitors"][name]["w_um"] <= plan.MIM_SIDE_UM[1]
+        assert passives.MIM_SIDE_UM[0] <= sizes["capacitors"][name]["w_um"] <= passives.MIM_SIDE_UM[1]
     rendered = netlist.render("shaper", sizes, TEMPLATES)
     for name in ("Xcd_fixed_0", "Xcd_fixed_1", "Xccs_0", "Xccs_1", "Xrz_0", "Xms1a_0", "Xmrx"):
         assert re.search(rf"^{name} ", rendered, re.MULTILINE), name

@@ -1,5 +1,7 @@
+import importlib.util
 import json
 import shutil
+import signal
 import tomllib
 from pathlib import Path
 
@@ -13,6 +15,17 @@ ROOT = Path(__file__).resolve().parents[1]
 SMALL = ROOT / "tests" / "cases" / "switches_small.toml"
 PROJECT = ROOT / "design" / "switches.toml"
 LUT_CONFIG = ROOT / "design" / "luts.toml"
+CASES = ROOT / "tests" / "cases"
+
+
+def load_case(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+held_command = load_case("held_command")
 
 
 def small_text():
@@ -257,6 +270,17 @@ def test_length_with_no_model_bin_fails_and_writes_nothing(tmp_path):
     with pytest.raises(SwitchError, match="switch sweep at tt"):
         switches.sweep_all(config, tmp_path / "out", tmp_path / "work")
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.ngspice
+def test_sweep_stopped_by_sigterm_leaves_no_file(tmp_path):
+    # the stand-in runs the real ngspice and then holds, so the signal always lands before the sweep ends
+    out = tmp_path / "out"
+    run = held_command.stop_held_command(ROOT, tmp_path, [
+        "switches", "--config", str(SMALL), "--out", str(out), "--work", str(tmp_path / "work"), "--jobs", "1"],
+        signal.SIGTERM)
+    assert run.problems("switches", signal.SIGTERM) == []
+    assert not out.exists() or not list(out.iterdir())
 
 
 @pytest.fixture(scope="module")

@@ -2,6 +2,32 @@
 
 CI runs `bash .ci/run` on a clean clone of main. Each step prints its wall time and its CPU time, and the run ends with both totals. The CPU time of a step is the user and system time of every process that the step started and waited for, read from the shell's `times` before and after the step. It is printed because the run-time budget in the bocage-gmid architecture (section Run time) is given in CPU-minutes.
 
+## A run with the references and the supply bench
+
+Commit bc3ee97 placed `csa_reference` and `shaper_reference` in `front`, added the bias filter to `csa_amp`, moved the loop and pulse benches onto the drawn references and added the supply bench, whose CPU time `make bench-times` now prints too. The run below was made on that commit from a fresh clone beside the shared folder, with an empty HOME and `CI=true`, held to two cores with `taskset -c 0,1`. Other work of ours ran on the other six cores of the machine during the run, so its wall time is an upper bound. It ended with `SIGNOFF OPEN`, the ENC row (no noise bench yet) its only open item, and exit 0.
+
+| Step | 2 cores, wall (s) | 2 cores, CPU (s) |
+|---|---|---|
+| packages | 2 | 1.9 |
+| tables (with the Python environment) | 182 | 300.5 |
+| table-checks | 2 | 2.8 |
+| calibration | 34 | 59.7 |
+| plan (now with the tail group in the sweep and ENC at ss) | 67 | 67.0 |
+| tests | 263 | 269.3 |
+| views | 9 | 9.5 |
+| signoff | 929 | 1794.5 |
+| bench-times | 1 | 0.9 |
+| **all steps** | **1489** | **2506.1** |
+
+| Part of the sign-off step | Runs | Analysis CPU (s), a run | Budget line (CPU-minutes) |
+|---|---|---|---|
+| loop bench | 43 | 30.5, 0.71 | 2 |
+| pulse bench | 43 | 407.6, 9.48 | 11 |
+| supply bench | 43 | 5.7, 0.13 | 5 |
+| faults stage, bench runs | 120 | 808.9, 6.74 | 21 |
+
+The whole run used 41.8 CPU-minutes and took 24.8 minutes on two cores, inside the 60-minute limit and the 45-minute target. The pulse bench's analysis rose from 5.2 s to 9.5 s a run with the two references in `front`, because every res_xhigh_po segment is a behavioural element that ngspice evaluates at every Newton iteration. With the chains drawn in segments of up to 40 µm, an earlier run of the pulse bench in a private copy took 28 s to 52 s of analysis a run at the three corners. The plan now draws every long chain in segments of up to 160 µm, 47 segments for the two references and the bias filter, which gave the figure above.
+
 ## Runs with the shaper and the pulse bench
 
 Commit fb66b02 added the shaper, `front`, the pulse bench and the `cf_doubled` and `shaper_r_doubled` faults. CI now also prints, after the sign-off step, the CPU time of the loop and pulse benches and of the faults stage's bench runs, read by `make bench-times` from the `Total analysis time` line that each bench prints at its end (`rusage time` in ngspice). That figure leaves out the model load and parse of each run, about 0.6 s, and the faults stage's rebuilds and extractions, so the sign-off step's own CPU time is the upper bound. `tests/test_runtime.py` holds the analysis time of one ngspice run within 30 % of the CPU time that the kernel charges to the process (1.678 s against 1.696 s in its run).

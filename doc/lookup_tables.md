@@ -49,7 +49,7 @@ Gamma is taken from the thermal part alone, so it is valid where flicker noise s
 
 Each device and corner is one ngspice process on one thread, and the processes run in parallel across the cores. Inside a process the kit's `libs.tech/combined/sky130.lib.spice` is read once, and L changes through `alterparam` and `reset`. For each L the netlist holds one device for every VGS of the grid, each with its own gate source, on a shared drain source and a shared body source. A two-dimensional .dc sweep of the drain and body sources then gives every operating point of that L. For noise, the drain source is set to each VDS of the grid in turn and one .noise run gives the noise of all 73 devices at once. Their drain currents all flow into the drain source, a CCVS of 1 Ω turns the sum into the output, and the noise summary lists each device's thermal and flicker parts. spicelib reads the raw files. The table is written to a temporary file and renamed, and an interrupted sweep kills its ngspice processes and writes nothing.
 
-The interruption is tested at fixed points, so that no test depends on how the processes are scheduled. One case sets the sweep's stop once ngspice has ended and its raw files are read, the last point before the write, and expects no table. The planted fault `tests/faults/table_before_stop.patch` moves the check after the write, and the case must fail on it, both in `make test` (on a patched copy of the package) and in the fault stage of `signoff run`. A second case runs `bocage-gmid lut` as a user would and sends SIGINT while a stand-in for ngspice (`tests/cases/ngspice_hold.py`) holds after the real run has ended, so the signal always lands before the sweep can end.
+The interruption is tested at fixed points, so that no test depends on how the processes are scheduled. One case sets the sweep's stop once ngspice has ended and its raw files are read, the last point before the write, and expects no table. The planted fault `tests/faults/table_before_stop.patch` moves the check after the write, and the case must fail on it, both in `make test` (on a patched copy of the package) and in the fault stage of `signoff run`. Two more cases run `bocage-gmid lut` as a user would, while a stand-in for ngspice (`tests/cases/ngspice_hold.py`) holds after the real run has ended, so the signal always lands before the sweep can end. One sends SIGTERM. The other sends SIGINT to a command whose parent started it with SIGINT ignored, as a background job of a non-interactive shell does. Every command that starts ngspice (`lut`, `switches` and `calibrate`) installs its own handlers for both signals, so either one kills its ngspice runs, leaves no table or result file and no process behind, and ends the command with one line that names the signal and an exit status of 128 plus the signal's number. `tests/test_switches.py` and `tests/test_calibration.py` hold the same SIGTERM case for the other two commands. Each case waits for the stand-in's hold and for the command's end by a bounded number of polls.
 
 A sweep of nfet_01v8 at tt takes about 25 s on one core here, and the whole set of ten tables took 122 s of wall time in a CI run on this machine (8 cores, the Python environment set up in the same step).
 
