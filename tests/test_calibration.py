@@ -1,6 +1,5 @@
 import copy
 import dataclasses
-import importlib.util
 import math
 import re
 import signal
@@ -9,12 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import held_command
 from bocage_gmid import calibration, equations, kit, loopcalc, ngspice, pending, table
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "design" / "calibration.toml"
 LUTS = ROOT / "build" / "luts"
-CASES = ROOT / "tests" / "cases"
 
 # hand calculation: a point where C1, R1 and R2 all matter
 HAND = equations.Stages(gm1_s=1e-3, r1_ohm=1e6, c1_f=0.5e-12, gm2_s=0.5e-3, r2_ohm=10e3, c2_f=0.1e-12,
@@ -30,16 +29,6 @@ PROBE_FU_RELATIVE = 0.003
 PROBE_PM_DEG = 0.05
 DC_PATH_H = 1e9
 TOLERANCE = {"fu_relative": 0.10, "pm_deg": 5.0, "enc_relative": 0.20}
-
-
-def load_case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-held_command = load_case("held_command")
 
 
 # HAND CALCULATION

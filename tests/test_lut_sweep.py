@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import held_command
 from bocage_gmid import cli, kit, lut, ngspice, table
 from bocage_gmid.lut import LutError
 
@@ -23,16 +24,6 @@ LUTS = ROOT / "build" / "luts"
 BOLTZMANN_J_PER_K = 1.380649e-23
 CHARGE_C = 1.602176634e-19
 HOLD_GUARD_S = 120             # a held process that nobody kills ends by itself, so that a failing case ends
-
-
-def load_case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-held_command = load_case("held_command")
 
 
 def small_text():

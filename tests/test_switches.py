@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import shutil
 import signal
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import held_command
 from bocage_gmid import kit, lut, ngspice, switches
 from bocage_gmid.switches import NFET, PFET, SwitchError
 
@@ -15,17 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 SMALL = ROOT / "tests" / "cases" / "switches_small.toml"
 PROJECT = ROOT / "design" / "switches.toml"
 LUT_CONFIG = ROOT / "design" / "luts.toml"
-CASES = ROOT / "tests" / "cases"
-
-
-def load_case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-held_command = load_case("held_command")
 
 
 def small_text():

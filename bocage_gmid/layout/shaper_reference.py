@@ -1,6 +1,4 @@
-from . import devices, front
-from .draw import Drawing
-from .rows import TRUNK_PITCH_UNITS, reference_rows, route, widened
+from .reference_cell import ReferenceCell
 
 CELL = "shaper_reference"
 PORTS = ("vref_sh", "nbias", "vdd", "vss")
@@ -18,20 +16,7 @@ TRACK_GROUPS = (("vdd",), None, ("vss", "nbias", "vref_sh"))
 
 ESTIMATED_TRACKS = 10  # channel height in trunk pitches
 
-
-def requests(sizes):
-    return devices.row_requests(CELL, TRANSISTORS, CHAINS, CAPACITORS, sizes, optional_caps=False,
-                                turned=devices.long_chains(CELL, CHAINS, CAPACITORS, sizes))
-
-
-def draw(generated, sizes, out):
-    room, reserved = front.room(out, CELL)
-    return widened(CELL, lambda extra: draw_once(generated, sizes, extra, room, reserved))
-
-
-def draw_once(generated, sizes, extra, room, reserved):
-    # long chains turned into bands below the channel, the squares above the devices, lowest for the room
-    top, bottom, caps, columns = reference_rows(CELL, generated, sizes, extra, room, reserved,
-                                                (TRANSISTORS, CHAINS, CAPACITORS, PCHANNEL, NCHANNEL),
-                                                ESTIMATED_TRACKS * TRUNK_PITCH_UNITS)
-    return route(Drawing(CELL), CELL, top, bottom, caps, columns, PORTS, TRACK_GROUPS)
+LAYOUT = ReferenceCell(CELL, PORTS, TRANSISTORS, CHAINS, CAPACITORS, PCHANNEL, NCHANNEL, TRACK_GROUPS,
+                       ESTIMATED_TRACKS)
+requests = LAYOUT.requests
+draw = LAYOUT.draw

@@ -8,7 +8,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-HOLD = Path(__file__).resolve().parent / "ngspice_hold.py"
+HOLD = Path(__file__).resolve().parent / "cases" / "ngspice_hold.py"
 POLL_S = 0.1
 HOLD_POLLS = 3000              # the real ngspice runs before the stand-in holds
 STOP_POLLS = 300               # the command ends after the signal
