@@ -8,7 +8,7 @@ The shaper turns the CSA's rising step into a negative-going CR-RC pulse below a
 
 | Cell | Port | Direction | Description |
 |---|---|---|---|
-| front | in | analog in | detector input, negative charge, 2 pF nominal detector capacitance |
+| front | in | analog in | detector input, negative charge, 2 pF nominal detector capacitance. The CSA loop is stable only with the detector's capacitance at `in`. With `in` left open it oscillates. |
 | front | csa_out | analog out | CSA output, for observation |
 | front | out | analog out | shaper output, a negative-going pulse below the baseline |
 | front | rst | digital in | reset of the CSA and the shaper, asserted high |
